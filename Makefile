@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+CELLS := clkgen bias ota1 ota2 sc1 sc2 comp dacsel outbuf
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VIN ?= 0.05
+
+.PHONY: all netlist test unit signoff run clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and undo in memory when several start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+unit:
+	python3 -m unittest discover -s tests -t . -v
+
+signoff: netlist
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done
+
+test: unit signoff
+
+# whole modulator at typical on one DC input
+run: netlist
+	signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Integrator 1 at ss_hot with wcs capacitors and a 1 V step slewed each output with the whole tail, left out the wrong-way jump through Ci and the two switches in series with Cs, and came out at 193 to 225 ns against 200 ns.
+     - serious
+     - Tail 120 uA, gm at least 400 uS at ss_hot, OTA1 at most 250 uA. The budget counts the transferred charge, the jump and 2 Ron Cs.
+     - integ1_step (settle_ns at every corner, settle_large_ns held to 215 ns by the row integ1_settle_large)
+   * - R2
+     - Switch resistance was bounded only at ss_cold. At ss_hot the same gate is 1.4 to 1.8 times more resistive, and at ss_cold the NMOS half is cut off near 1.8 V by body effect.
+     - serious
+     - Virtual-ground and reference gates of sc1 at most 500 ohm, the others at most 1 kohm, from 1.0 to 2.0 V at ss_hot and ss_cold, with Wp near 3 Wn.
+     - sc1_ron at 1.0, 1.5 and 2.0 V and every corner (rows sc1_ron_vgnd, sc1_ron_ref, sc1_ron_in, sc1_ron_vcm)
+   * - R3
+     - A halved OTA1 tail moves the model's SNDR only from about 84 to 82.6 dB, so as a model fault it would not fail model_sndr.
+     - serious
+     - The model fault is Ci of integrator 1 built from three of its six units, which the model reads from the netlist. A halved tail belongs to integ1_settle.
+     - the model fault, planted with the model (pending until then)
+   * - R4
+     - With the switches frozen, the CMFB control node and the summing nodes have no DC path, and ngspice falls back to a transient operating point with the OTA at a rail.
+     - serious
+     - In AC benches only, a 1 Tohm resistor ties each such node to its transient-settled voltage. Each AC bench prints its output common mode. Transients start from .ic.
+     - ota1_ac, ota1_loop and ota2_loop (rows ota1_out_cm, ota1_loop_cm, ota2_loop_cm, 50 mV)
+   * - R5
+     - Stability was shown only in phase 2. In phase 1 the feedback factor of OTA1 is 0.96 and the crossover 2.8 times higher, which leaves about 40 degrees.
+     - serious
+     - The loop benches freeze phase 1, phase 2 and reset in turn.
+     - ota1_loop and ota2_loop (rows for phase 1 and reset beside the phase-2 rows)
+   * - R6
+     - The CPU time of the whole-modulator runs was estimated at 110 to 210 CPU minutes for the twelve runs.
+     - serious
+     - A whole-modulator run is timed at tt and ss_cold and the projection recorded. Drivers have edges near 1 ns, one RC stage a delay tap, and only bs and the supply current are saved.
+     - the timing runs in the README, and the CI log
+   * - R7
+     - A NAND SR latch can power up with both outputs high. With dacn taken from yb, both reference gates would close and short vrefp to vrefn. A symmetric start-up bench can also pass on common mode while the loop never starts.
+     - moderate
+     - dacp and dacn both come from y. The start-up bench uses 0.05 V in and also counts decisions that change.
+     - startup (settle_cycles and the row startup_loop)
+   * - R8
+     - settle_cycles could be negative when the common modes settle during the ramp.
+     - moderate
+     - Counted from the end of the supply ramp and never negative.
+     - startup, and its unit tests
+   * - R9
+     - The decimator had no clock or reset of its own on dvdd and could take an unknown bitstream value before the first decision.
+     - moderate
+     - outbuf also gives clkd on dvdd, the decimator has its own reset, and bs is 0 during reset and until the first decision.
+     - comp holds y at 0 during reset; decim_reset and decim_tb come with the decimator (pending)
+   * - R10
+     - The reference source impedance was not budgeted. The shared Cs draws about 3 uA a pin, and 2 kohm would break the model agreement.
+     - moderate
+     - Benches use 100 ohm on vrefp, vrefn and vcm and 200 ohm on each input.
+     - modulator_dc (the fixture's sources)
+   * - R11
+     - The usable input range was not stated, and without clipping in the model the loop never recovers from overload.
+     - moderate
+     - Full scale is the 1.0 V amplitude. The model clips both integrators, and the datasheet gives the measured range.
+     - model_sndr and the overload case of the model (pending)
+   * - R12
+     - The non-overlap gap spreads about two times between ff_cold and ss_hot, output swing was checked only cold, and OTA thermal noise was taken equal to the switch noise.
+     - moderate
+     - Gap and settling window per corner, swing at ss_hot and ss_cold, OTA noise at 1.5 times the switch noise.
+     - integ1_step and ota1_ac at every corner; the .noise estimate (pending)
+   * - S1
+     - Integrator 1 drawn as two separate leaves joins its most sensitive wires (virtual grounds, outputs) only in SPICE, so a crossed or coupled wire between sc1 and ota1 would pass DRC, LVS and extraction.
+     - serious
+     - Integrator 1 is to be drawn as one top cell holding ota1, sc1 and their routing, and that cell is checked and extracted as a whole.
+     - the layout of integrator 1 (pending)
+   * - S2
+     - The random offset of OTA1 adds directly to the reading, since the virtual grounds differ by it in phase 2. No bench had mismatch on OTA1.
+     - serious
+     - A fixed-seed mismatch bench measures the OTA1 input offset, with three sigma held to 5 mV, half of the 10 mV DC error. The model will take the measured value.
+     - ota1_offset (row ota1_offset, 30 samples)
+   * - S3
+     - Settling measured against the value at the end of a normal phase 2 understates the error when phase 2 ends before settling does.
+     - serious
+     - integ1_step holds phase 2 several times longer for the step under test, takes the final value at its end, and times settling from the p2 edge.
+     - integ1_step

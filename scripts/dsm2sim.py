@@ -1,0 +1,62 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from bitstream import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "dsm2_fixture.sp"
+CLOCK_PERIOD = 1 / 2.048e6
+FIRST_EDGE = 100e-9
+
+# ngspice reports these and still exits 0
+FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                      r"interrupted due to error|unable to open|no such command|undefined parameter|"
+                      r"could not find a valid modelname|singular matrix", re.I | re.M)
+
+
+class Run:
+    """One transient of the whole modulator through the bench fixture."""
+
+    def __init__(self, folder, header, netlist, parameters):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.parameters = dict(parameters)
+
+    def deck(self, stop, vectors, initial=()):
+        lines = [f"* {self.folder.name}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".param tperiod={CLOCK_PERIOD!r} tclk={FIRST_EDGE!r}"]
+        lines += [f".param {name}={value!r}" for name, value in self.parameters.items()]
+        lines += [f".include {FIXTURE}"]
+        lines += [f".ic {entry}" for entry in initial]
+        saved = " ".join(vectors)
+        lines += [".control", f"save {saved}", f"tran 2n {stop!r}",
+                  *(f"wrdata {name}.txt {vector}" for name, vector in vectors.items()),
+                  ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, stop, vectors, initial=()):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / "dsm2_run.sp"
+        path.write_text(self.deck(stop, {name: vector for name, vector in vectors.items()}, initial))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / "dsm2_run.log").write_text(log)
+        if done.returncode != 0 or FAILURES.search(log):
+            found = FAILURES.search(log)
+            raise MeasurementError(f"ngspice failed (exit {done.returncode}): "
+                                   f"{found.group(0).strip() if found else 'see dsm2_run.log'}")
+        return {name: self.folder / f"{name}.txt" for name in vectors}
+
+
+def from_environment():
+    """Header, netlist and folder that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as missing:
+        raise MeasurementError(f"{missing} is not set; run this through signoff") from None

@@ -1,0 +1,41 @@
+import os
+import sys
+
+import bitstream
+from dsm2sim import CLOCK_PERIOD, FIRST_EDGE, Run, from_environment
+
+RESET_CYCLES = 2
+FIRST_DECISION = RESET_CYCLES + 1
+BITS = bitstream.SETTLING_BITS + bitstream.WINDOW_BITS
+
+
+def main():
+    try:
+        vin = float(os.environ["SIGNOFF_VIN"])
+        dvdd = float(os.environ["SIGNOFF_DVDD"])
+    except (KeyError, ValueError) as error:
+        raise bitstream.MeasurementError(f"no input or dvdd: {error}") from None
+    folder, header, netlist = from_environment()
+
+    # reset is released in the middle of phase 1, so the first decision is the next cycle's
+    release = FIRST_EDGE + (RESET_CYCLES + 0.25) * CLOCK_PERIOD
+    first_sample = FIRST_EDGE + (FIRST_DECISION + 0.5) * CLOCK_PERIOD
+    stop = first_sample + (BITS - 1) * CLOCK_PERIOD + 20e-9
+    run = Run(folder, header, netlist, {"vin": vin, "s0": 1, "tramp": 1e-9, "trst": release})
+    waves = run.simulate(stop, {"bs": "v(bs)"})
+
+    times, values = bitstream.read_wrdata(waves["bs"])
+    bits = bitstream.sample_bits(times, values, first_sample, CLOCK_PERIOD, BITS, dvdd)
+    mean = bitstream.sinc2_mean(bits)
+    print(f"bitstream: {''.join(map(str, bits))}")
+    print(f"ones_fraction = {sum(bits) / len(bits):.6f}")
+    print(f"bit_mean = {mean:.6f}")
+    print(f"err_pct_fs = {bitstream.error_pct_fs(mean, vin):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except bitstream.MeasurementError as error:
+        print(f"modulator_dc: {error}", file=sys.stderr)
+        sys.exit(1)

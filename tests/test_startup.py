@@ -1,0 +1,60 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import startup  # noqa: E402
+from startup import CLOCK_PERIOD  # noqa: E402
+
+RAMP_END = 2e-6
+STOP = RAMP_END + 64 * CLOCK_PERIOD
+
+
+def settling(after_cycles, offset=0.3, points=400):
+    """Common mode at offset volts off vcm until a number of cycles after the ramp, then on it."""
+    times = [STOP * k / (points - 1) for k in range(points)]
+    edge = RAMP_END + after_cycles * CLOCK_PERIOD
+    plus = [1.5 + offset + 0.4 if time < edge else 1.9 for time in times]
+    minus = [1.5 + offset - 0.4 if time < edge else 1.1 for time in times]
+    return times, plus, minus
+
+
+def waves(first, second):
+    times, v1p, v1n = settling(first)
+    _, v2p, v2n = settling(second)
+    return {"v1p": (times, v1p), "v1n": (times, v1n), "v2p": (times, v2p), "v2n": (times, v2n)}
+
+
+class Settle(unittest.TestCase):
+    def test_worst_of_both_integrators_in_either_order(self):
+        self.assertEqual(startup.settle_cycles(waves(5, 9), RAMP_END, STOP), 9)
+        self.assertEqual(startup.settle_cycles(waves(9, 5), RAMP_END, STOP), 9)
+
+    def test_settled_during_ramp_is_zero_not_negative(self):
+        self.assertEqual(startup.settle_cycles(waves(-2, -3), RAMP_END, STOP), 0)
+
+    def test_never_settled(self):
+        self.assertEqual(startup.settle_cycles(waves(5, 80), RAMP_END, STOP), 65)
+
+    def test_differential_swing_is_not_common_mode(self):
+        times, plus, minus = settling(-1)
+        quiet = {"v1p": (times, plus), "v1n": (times, minus), "v2p": (times, plus), "v2n": (times, minus)}
+        self.assertEqual(startup.settle_cycles(quiet, RAMP_END, STOP), 0)
+
+    def test_mismatched_time_points_fail(self):
+        broken = waves(5, 9)
+        broken["v2n"] = (broken["v2n"][0][:-1], broken["v2n"][1][:-1])
+        with self.assertRaises(startup.bitstream.MeasurementError):
+            startup.settle_cycles(broken, RAMP_END, STOP)
+
+
+class Toggles(unittest.TestCase):
+    def test_counts(self):
+        self.assertEqual(startup.toggles([0, 1, 0, 1]), 3)
+        self.assertEqual(startup.toggles([1, 1, 1, 1]), 0)
+        self.assertEqual(startup.toggles([0, 0, 1, 1, 0]), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
