@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS := clkgen bias ota1 ota2 sc1 sc2 comp dacsel outbuf

@@ -1,4 +1,4 @@
-clkgen phase timing and supply current with the switch and comparator loads
+clkgen phase timing and supply current with the switch, buffer and comparator loads
 .param tclk=488.28n
 .param tstart={4*tclk}
 
@@ -11,18 +11,44 @@ Rrst rst_src rst_n 50
 
 xdut clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ck avdd avss clkgen
 
-* gates of sc1, sc2, comp and dacsel, and the outbuf input
-xl1 p1 avss cap_cmim w=20e-6 l=20e-6
-xl2 p1b avss cap_cmim w=20e-6 l=20e-6
-xl3 p2 avss cap_cmim w=20e-6 l=20e-6
-xl4 p2b avss cap_cmim w=20e-6 l=20e-6
-xl5 p1d avss cap_cmim w=16.33e-6 l=16.33e-6
-xl6 p1db avss cap_cmim w=16.33e-6 l=16.33e-6
-xl7 p2d avss cap_cmim w=8.16e-6 l=8.16e-6
-xl8 p2db avss cap_cmim w=5.77e-6 l=5.77e-6
-xl9 rst avss cap_cmim w=11.55e-6 l=11.55e-6
-xl10 rstb avss cap_cmim w=11.55e-6 l=11.55e-6
-xl11 ck avss cap_cmim w=5.77e-6 l=5.77e-6
+* switch networks with every signal pin at vcm
+Vmid mid 0 1.5
+xsc1 mid mid mid mid mid mid mid mid mid p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss sc1
+xsc2 mid mid mid mid mid mid mid mid mid p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss sc2
+
+* reference gate select on the same supply, y held high
+xdac avdd p2d dacp dacpb dacn dacnb avdd avss dacsel
+
+* output buffer on its own supply
+Vdvdd dvdd 0 {dvdd}
+xout avss ck bs clkd dvdd avss outbuf
+Cbs bs 0 20f
+Cclkd clkd 0 20f
+
+* gates of the cmfb switches of ota1 and ota2 and the comparator clock
+xcmfb_p1 mid p1 mid avss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+xcmfb_p1b mid p1b mid avdd sg13_hv_pmos w=16u l=0.45u ng=1 m=1
+xcmfb_p2 mid p2 mid avss sg13_hv_nmos w=8u l=0.45u ng=1 m=1
+xcmfb_p2b mid p2b mid avdd sg13_hv_pmos w=16u l=0.45u ng=1 m=1
+xcomp_n avss p1 avss avss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xcomp_p avdd p1 avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+
+* wiring
+Cw1 p1 0 60f
+Cw2 p1b 0 60f
+Cw3 p2 0 60f
+Cw4 p2b 0 60f
+Cw5 p1d 0 60f
+Cw6 p1db 0 60f
+Cw7 p2d 0 20f
+Cw8 p2db 0 20f
+Cw9 rst 0 60f
+Cw10 rstb 0 60f
+Cw11 ck 0 20f
+Cw12 dacp 0 50f
+Cw13 dacpb 0 50f
+Cw14 dacn 0 50f
+Cw15 dacnb 0 50f
 
 .ic v(clk)=0 v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
 
@@ -54,11 +80,18 @@ meas tran b_p1b when v(p1b)=$&vh fall=1 td=$&t1
 meas tran b_p1d when v(p1d)=$&vh rise=1 td=$&t1
 meas tran b_p1db when v(p1db)=$&vh fall=1 td=$&t1
 
-* edges of the heaviest driver
+* driver edges, both phases and their delayed taps
 let v10 = v(avdd)[0]*0.1
 let v90 = v(avdd)[0]*0.9
-meas tran p1_rise trig v(p1) val=$&v10 rise=1 td=$&t1 targ v(p1) val=$&v90 rise=1 td=$&t1
-meas tran p1_fall trig v(p1) val=$&v90 fall=1 td=$&t0 targ v(p1) val=$&v10 fall=1 td=$&t0
+let edges = vector(12)
+let k = 0
+foreach node p1 p1b p1d p1db p2 p2b
+  meas tran edge_r trig v($node) val=$&v10 rise=1 td=$&t0 targ v($node) val=$&v90 rise=1 td=$&t0
+  meas tran edge_f trig v($node) val=$&v90 fall=1 td=$&t0 targ v($node) val=$&v10 fall=1 td=$&t0
+  let edges[k] = edge_r
+  let edges[k+1] = edge_f
+  let k = k + 2
+end
 
 * four whole cycles
 let t2 = t0 + 4*488.28e-9
@@ -72,6 +105,7 @@ let gaps[3] = b_p1b - b_p2db
 let gap_min_ns = 1e9*vecmin(gaps)
 let p1d_lag_ns = 1e9*(a_p1d - a_p1)
 let p2d_lag_ns = 1e9*(b_p2d - b_p2)
+let window_ns = 1e9*(b_p2 - a_p2d)
 let p1d_rise_ns = 1e9*(b_p1d - b_p1)
 let p2d_rise_ns = 1e9*(a_p2d - a_p2)
 let skews = vector(8)
@@ -84,18 +118,18 @@ let skews[5] = abs(b_p1db - b_p1d)
 let skews[6] = abs(b_p2b - b_p2)
 let skews[7] = abs(b_p2db - b_p2d)
 let skew_max_ns = 1e9*vecmax(skews)
-let edges = vector(2)
-let edges[0] = p1_rise
-let edges[1] = p1_fall
 let edge_ns = 1e9*vecmax(edges)
+let edge_min_ns = 1e9*vecmin(edges)
 let iavg_ua = -1e6*iavg
 echo "gap_min_ns = $&gap_min_ns"
 echo "p1d_lag_ns = $&p1d_lag_ns"
 echo "p2d_lag_ns = $&p2d_lag_ns"
+echo "window_ns = $&window_ns"
 echo "p1d_rise_ns = $&p1d_rise_ns"
 echo "p2d_rise_ns = $&p2d_rise_ns"
 echo "skew_max_ns = $&skew_max_ns"
 echo "edge_ns = $&edge_ns"
+echo "edge_min_ns = $&edge_min_ns"
 echo "iavg_ua = $&iavg_ua"
 .endc
 .end

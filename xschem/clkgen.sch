@@ -187,67 +187,67 @@ C {lab_pin.sym} 1040 440 0 0 {name=l110 lab=f2}
 C {lab_pin.sym} 1080 470 0 0 {name=l111 lab=avss}
 C {lab_pin.sym} 1080 440 0 0 {name=l112 lab=avss}
 T {series pmos, 1 ns edge} 1000 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 440 0 0 {name=M29 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 440 0 0 {name=M29 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 470 0 0 {name=l113 lab=x1a}
 C {lab_pin.sym} 1260 440 0 0 {name=l114 lab=n1}
 C {lab_pin.sym} 1300 410 0 0 {name=l115 lab=avdd}
 C {lab_pin.sym} 1300 440 0 0 {name=l116 lab=avdd}
-T {fanout 4 to driver} 1220 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 440 0 0 {name=M30 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fanout 3 to driver} 1220 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 440 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 410 0 0 {name=l117 lab=x1a}
 C {lab_pin.sym} 1480 440 0 0 {name=l118 lab=n1}
 C {lab_pin.sym} 1520 470 0 0 {name=l119 lab=avss}
 C {lab_pin.sym} 1520 440 0 0 {name=l120 lab=avss}
-T {fanout 4 to driver} 1440 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 440 0 0 {name=M31 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fanout 3 to driver} 1440 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 440 0 0 {name=M31 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 470 0 0 {name=l121 lab=x1b}
 C {lab_pin.sym} 1700 440 0 0 {name=l122 lab=x1a}
 C {lab_pin.sym} 1740 410 0 0 {name=l123 lab=avdd}
 C {lab_pin.sym} 1740 440 0 0 {name=l124 lab=avdd}
-T {fanout 4 to driver} 1660 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 440 0 0 {name=M32 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fanout 3 to driver} 1660 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 440 0 0 {name=M32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1960 410 0 0 {name=l125 lab=x1b}
 C {lab_pin.sym} 1920 440 0 0 {name=l126 lab=x1a}
 C {lab_pin.sym} 1960 470 0 0 {name=l127 lab=avss}
 C {lab_pin.sym} 1960 440 0 0 {name=l128 lab=avss}
-T {fanout 4 to driver} 1880 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 440 0 0 {name=M33 l=0.45u w=10.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fanout 3 to driver} 1880 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 440 0 0 {name=M33 l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 470 0 0 {name=l129 lab=p1}
 C {lab_pin.sym} 2140 440 0 0 {name=l130 lab=x1a}
 C {lab_pin.sym} 2180 410 0 0 {name=l131 lab=avdd}
 C {lab_pin.sym} 2180 440 0 0 {name=l132 lab=avdd}
-T {edge 1 ns into 0.6 p} 2100 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 440 0 0 {name=M34 l=0.45u w=4.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {edge 1 ns on switch gates} 2100 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 440 0 0 {name=M34 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 410 0 0 {name=l133 lab=p1}
 C {lab_pin.sym} 2360 440 0 0 {name=l134 lab=x1a}
 C {lab_pin.sym} 2400 470 0 0 {name=l135 lab=avss}
 C {lab_pin.sym} 2400 440 0 0 {name=l136 lab=avss}
-T {edge 1 ns into 0.6 p} 2320 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 440 0 0 {name=M35 l=0.45u w=10.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {edge 1 ns on switch gates} 2320 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 440 0 0 {name=M35 l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 470 0 0 {name=l137 lab=p1b}
 C {lab_pin.sym} 2580 440 0 0 {name=l138 lab=x1b}
 C {lab_pin.sym} 2620 410 0 0 {name=l139 lab=avdd}
 C {lab_pin.sym} 2620 440 0 0 {name=l140 lab=avdd}
-T {edge 1 ns into 0.6 p} 2540 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2820 440 0 0 {name=M36 l=0.45u w=4.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {edge 1 ns on switch gates} 2540 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2820 440 0 0 {name=M36 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 410 0 0 {name=l141 lab=p1b}
 C {lab_pin.sym} 2800 440 0 0 {name=l142 lab=x1b}
 C {lab_pin.sym} 2840 470 0 0 {name=l143 lab=avss}
 C {lab_pin.sym} 2840 440 0 0 {name=l144 lab=avss}
-T {edge 1 ns into 0.6 p} 2760 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 660 0 0 {name=M37 l=2.0u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 690 0 0 {name=l145 lab=d1a}
+T {edge 1 ns on switch gates} 2760 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 660 0 0 {name=M37 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 690 0 0 {name=l145 lab=d1r}
 C {lab_pin.sym} 380 660 0 0 {name=l146 lab=x1b}
 C {lab_pin.sym} 420 630 0 0 {name=l147 lab=avdd}
 C {lab_pin.sym} 420 660 0 0 {name=l148 lab=avdd}
-T {lag 3 ns at ff_cold} 340 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 660 0 0 {name=M38 l=2.0u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 630 0 0 {name=l149 lab=d1a}
+T {drives the rc load} 340 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 660 0 0 {name=M38 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 630 0 0 {name=l149 lab=d1r}
 C {lab_pin.sym} 600 660 0 0 {name=l150 lab=x1b}
 C {lab_pin.sym} 640 690 0 0 {name=l151 lab=avss}
 C {lab_pin.sym} 640 660 0 0 {name=l152 lab=avss}
-T {lag 3 ns at ff_cold} 560 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 660 0 0 {name=C1 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+T {drives the rc load} 560 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 660 0 0 {name=C1 model=cap_cmim w=9.3e-6 l=9.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 630 0 0 {name=l153 lab=d1a}
 C {lab_pin.sym} 840 690 0 0 {name=l154 lab=avss}
 T {lag 3 ns at ff_cold} 780 710 0 0 0.2 0.2 {}
@@ -263,67 +263,67 @@ C {lab_pin.sym} 1260 660 0 0 {name=l160 lab=d1a}
 C {lab_pin.sym} 1300 690 0 0 {name=l161 lab=avss}
 C {lab_pin.sym} 1300 660 0 0 {name=l162 lab=avss}
 T {small, slow input} 1220 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=M41 l=0.45u w=1.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 660 0 0 {name=M41 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 690 0 0 {name=l163 lab=d1c}
 C {lab_pin.sym} 1480 660 0 0 {name=l164 lab=d1b}
 C {lab_pin.sym} 1520 630 0 0 {name=l165 lab=avdd}
 C {lab_pin.sym} 1520 660 0 0 {name=l166 lab=avdd}
-T {fanout 4 to driver} 1440 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 660 0 0 {name=M42 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fanout 3 to driver} 1440 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 660 0 0 {name=M42 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 630 0 0 {name=l167 lab=d1c}
 C {lab_pin.sym} 1700 660 0 0 {name=l168 lab=d1b}
 C {lab_pin.sym} 1740 690 0 0 {name=l169 lab=avss}
 C {lab_pin.sym} 1740 660 0 0 {name=l170 lab=avss}
-T {fanout 4 to driver} 1660 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 660 0 0 {name=M43 l=0.45u w=1.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fanout 3 to driver} 1660 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 660 0 0 {name=M43 l=0.45u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 690 0 0 {name=l171 lab=d1d}
 C {lab_pin.sym} 1920 660 0 0 {name=l172 lab=d1c}
 C {lab_pin.sym} 1960 630 0 0 {name=l173 lab=avdd}
 C {lab_pin.sym} 1960 660 0 0 {name=l174 lab=avdd}
-T {fanout 4 to driver} 1880 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=M44 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fanout 3 to driver} 1880 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 660 0 0 {name=M44 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 630 0 0 {name=l175 lab=d1d}
 C {lab_pin.sym} 2140 660 0 0 {name=l176 lab=d1c}
 C {lab_pin.sym} 2180 690 0 0 {name=l177 lab=avss}
 C {lab_pin.sym} 2180 660 0 0 {name=l178 lab=avss}
-T {fanout 4 to driver} 2100 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2380 660 0 0 {name=M45 l=0.45u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fanout 3 to driver} 2100 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 660 0 0 {name=M45 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 690 0 0 {name=l179 lab=p1d}
 C {lab_pin.sym} 2360 660 0 0 {name=l180 lab=d1c}
 C {lab_pin.sym} 2400 630 0 0 {name=l181 lab=avdd}
 C {lab_pin.sym} 2400 660 0 0 {name=l182 lab=avdd}
-T {edge 1 ns on its load} 2320 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 660 0 0 {name=M46 l=0.45u w=2.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {edge 1 ns on switch gates} 2320 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 660 0 0 {name=M46 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 630 0 0 {name=l183 lab=p1d}
 C {lab_pin.sym} 2580 660 0 0 {name=l184 lab=d1c}
 C {lab_pin.sym} 2620 690 0 0 {name=l185 lab=avss}
 C {lab_pin.sym} 2620 660 0 0 {name=l186 lab=avss}
-T {edge 1 ns on its load} 2540 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2820 660 0 0 {name=M47 l=0.45u w=6.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {edge 1 ns on switch gates} 2540 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2820 660 0 0 {name=M47 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2840 690 0 0 {name=l187 lab=p1db}
 C {lab_pin.sym} 2800 660 0 0 {name=l188 lab=d1d}
 C {lab_pin.sym} 2840 630 0 0 {name=l189 lab=avdd}
 C {lab_pin.sym} 2840 660 0 0 {name=l190 lab=avdd}
-T {edge 1 ns on its load} 2760 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 880 0 0 {name=M48 l=0.45u w=2.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {edge 1 ns on switch gates} 2760 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 880 0 0 {name=M48 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 850 0 0 {name=l191 lab=p1db}
 C {lab_pin.sym} 380 880 0 0 {name=l192 lab=d1d}
 C {lab_pin.sym} 420 910 0 0 {name=l193 lab=avss}
 C {lab_pin.sym} 420 880 0 0 {name=l194 lab=avss}
-T {edge 1 ns on its load} 340 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 880 0 0 {name=M49 l=2.0u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 910 0 0 {name=l195 lab=e1}
+T {edge 1 ns on switch gates} 340 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 880 0 0 {name=M49 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 910 0 0 {name=l195 lab=e1r}
 C {lab_pin.sym} 600 880 0 0 {name=l196 lab=p1d}
 C {lab_pin.sym} 640 850 0 0 {name=l197 lab=avdd}
 C {lab_pin.sym} 640 880 0 0 {name=l198 lab=avdd}
-T {gap 5 ns at ff_cold} 560 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 880 0 0 {name=M50 l=2.0u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 850 0 0 {name=l199 lab=e1}
+T {drives the rc load} 560 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 880 0 0 {name=M50 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 850 0 0 {name=l199 lab=e1r}
 C {lab_pin.sym} 820 880 0 0 {name=l200 lab=p1d}
 C {lab_pin.sym} 860 910 0 0 {name=l201 lab=avss}
 C {lab_pin.sym} 860 880 0 0 {name=l202 lab=avss}
-T {gap 5 ns at ff_cold} 780 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 880 0 0 {name=C2 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+T {drives the rc load} 780 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 880 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 850 0 0 {name=l203 lab=e1}
 C {lab_pin.sym} 1060 910 0 0 {name=l204 lab=avss}
 T {gap 5 ns at ff_cold} 1000 930 0 0 0.2 0.2 {}
@@ -363,67 +363,67 @@ C {lab_pin.sym} 2360 880 0 0 {name=l226 lab=f1}
 C {lab_pin.sym} 2400 910 0 0 {name=l227 lab=avss}
 C {lab_pin.sym} 2400 880 0 0 {name=l228 lab=avss}
 T {series pmos, 1 ns edge} 2320 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 880 0 0 {name=M57 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 880 0 0 {name=M57 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 910 0 0 {name=l229 lab=x2a}
 C {lab_pin.sym} 2580 880 0 0 {name=l230 lab=n2}
 C {lab_pin.sym} 2620 850 0 0 {name=l231 lab=avdd}
 C {lab_pin.sym} 2620 880 0 0 {name=l232 lab=avdd}
-T {fanout 4 to driver} 2540 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2820 880 0 0 {name=M58 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fanout 3 to driver} 2540 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2820 880 0 0 {name=M58 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2840 850 0 0 {name=l233 lab=x2a}
 C {lab_pin.sym} 2800 880 0 0 {name=l234 lab=n2}
 C {lab_pin.sym} 2840 910 0 0 {name=l235 lab=avss}
 C {lab_pin.sym} 2840 880 0 0 {name=l236 lab=avss}
-T {fanout 4 to driver} 2760 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1100 0 0 {name=M59 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fanout 3 to driver} 2760 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1100 0 0 {name=M59 l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1130 0 0 {name=l237 lab=x2b}
 C {lab_pin.sym} 380 1100 0 0 {name=l238 lab=x2a}
 C {lab_pin.sym} 420 1070 0 0 {name=l239 lab=avdd}
 C {lab_pin.sym} 420 1100 0 0 {name=l240 lab=avdd}
-T {fanout 4 to driver} 340 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1100 0 0 {name=M60 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fanout 3 to driver} 340 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1100 0 0 {name=M60 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1070 0 0 {name=l241 lab=x2b}
 C {lab_pin.sym} 600 1100 0 0 {name=l242 lab=x2a}
 C {lab_pin.sym} 640 1130 0 0 {name=l243 lab=avss}
 C {lab_pin.sym} 640 1100 0 0 {name=l244 lab=avss}
-T {fanout 4 to driver} 560 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1100 0 0 {name=M61 l=0.45u w=10.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {fanout 3 to driver} 560 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1100 0 0 {name=M61 l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1130 0 0 {name=l245 lab=p2}
 C {lab_pin.sym} 820 1100 0 0 {name=l246 lab=x2a}
 C {lab_pin.sym} 860 1070 0 0 {name=l247 lab=avdd}
 C {lab_pin.sym} 860 1100 0 0 {name=l248 lab=avdd}
-T {edge 1 ns into 0.6 p} 780 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1100 0 0 {name=M62 l=0.45u w=4.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {edge 1 ns on switch gates} 780 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1100 0 0 {name=M62 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 1070 0 0 {name=l249 lab=p2}
 C {lab_pin.sym} 1040 1100 0 0 {name=l250 lab=x2a}
 C {lab_pin.sym} 1080 1130 0 0 {name=l251 lab=avss}
 C {lab_pin.sym} 1080 1100 0 0 {name=l252 lab=avss}
-T {edge 1 ns into 0.6 p} 1000 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1100 0 0 {name=M63 l=0.45u w=10.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {edge 1 ns on switch gates} 1000 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1100 0 0 {name=M63 l=0.45u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1130 0 0 {name=l253 lab=p2b}
 C {lab_pin.sym} 1260 1100 0 0 {name=l254 lab=x2b}
 C {lab_pin.sym} 1300 1070 0 0 {name=l255 lab=avdd}
 C {lab_pin.sym} 1300 1100 0 0 {name=l256 lab=avdd}
-T {edge 1 ns into 0.6 p} 1220 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=M64 l=0.45u w=4.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {edge 1 ns on switch gates} 1220 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=M64 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l257 lab=p2b}
 C {lab_pin.sym} 1480 1100 0 0 {name=l258 lab=x2b}
 C {lab_pin.sym} 1520 1130 0 0 {name=l259 lab=avss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l260 lab=avss}
-T {edge 1 ns into 0.6 p} 1440 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 1100 0 0 {name=M65 l=2.0u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 1130 0 0 {name=l261 lab=d2a}
+T {edge 1 ns on switch gates} 1440 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 1100 0 0 {name=M65 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1740 1130 0 0 {name=l261 lab=d2r}
 C {lab_pin.sym} 1700 1100 0 0 {name=l262 lab=x2b}
 C {lab_pin.sym} 1740 1070 0 0 {name=l263 lab=avdd}
 C {lab_pin.sym} 1740 1100 0 0 {name=l264 lab=avdd}
-T {lag 3 ns at ff_cold} 1660 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1940 1100 0 0 {name=M66 l=2.0u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1960 1070 0 0 {name=l265 lab=d2a}
+T {drives the rc load} 1660 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 1100 0 0 {name=M66 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 1070 0 0 {name=l265 lab=d2r}
 C {lab_pin.sym} 1920 1100 0 0 {name=l266 lab=x2b}
 C {lab_pin.sym} 1960 1130 0 0 {name=l267 lab=avss}
 C {lab_pin.sym} 1960 1100 0 0 {name=l268 lab=avss}
-T {lag 3 ns at ff_cold} 1880 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2160 1100 0 0 {name=C3 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+T {drives the rc load} 1880 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2160 1100 0 0 {name=C3 model=cap_cmim w=9.3e-6 l=9.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 1070 0 0 {name=l269 lab=d2a}
 C {lab_pin.sym} 2160 1130 0 0 {name=l270 lab=avss}
 T {lag 3 ns at ff_cold} 2100 1150 0 0 0.2 0.2 {}
@@ -487,19 +487,19 @@ C {lab_pin.sym} 1700 1320 0 0 {name=l308 lab=d2d}
 C {lab_pin.sym} 1740 1350 0 0 {name=l309 lab=avss}
 C {lab_pin.sym} 1740 1320 0 0 {name=l310 lab=avss}
 T {edge 1 ns on its load} 1660 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 1320 0 0 {name=M77 l=2.0u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 1350 0 0 {name=l311 lab=e2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 1320 0 0 {name=M77 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 1350 0 0 {name=l311 lab=e2r}
 C {lab_pin.sym} 1920 1320 0 0 {name=l312 lab=p2d}
 C {lab_pin.sym} 1960 1290 0 0 {name=l313 lab=avdd}
 C {lab_pin.sym} 1960 1320 0 0 {name=l314 lab=avdd}
-T {gap 5 ns at ff_cold} 1880 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1320 0 0 {name=M78 l=2.0u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 1290 0 0 {name=l315 lab=e2}
+T {drives the rc load} 1880 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1320 0 0 {name=M78 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1290 0 0 {name=l315 lab=e2r}
 C {lab_pin.sym} 2140 1320 0 0 {name=l316 lab=p2d}
 C {lab_pin.sym} 2180 1350 0 0 {name=l317 lab=avss}
 C {lab_pin.sym} 2180 1320 0 0 {name=l318 lab=avss}
-T {gap 5 ns at ff_cold} 2100 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2380 1320 0 0 {name=C4 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+T {drives the rc load} 2100 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2380 1320 0 0 {name=C4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2380 1290 0 0 {name=l319 lab=e2}
 C {lab_pin.sym} 2380 1350 0 0 {name=l320 lab=avss}
 T {gap 5 ns at ff_cold} 2320 1370 0 0 0.2 0.2 {}
@@ -515,3 +515,19 @@ C {lab_pin.sym} 2800 1320 0 0 {name=l326 lab=e2}
 C {lab_pin.sym} 2840 1350 0 0 {name=l327 lab=avss}
 C {lab_pin.sym} 2840 1320 0 0 {name=l328 lab=avss}
 T {small, slow input} 2760 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1600 0 0 {name=R1 w=0.5e-6 l=76e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1570 0 0 {name=lr1 lab=d1r}
+C {lab_pin.sym} 400 1630 0 0 {name=lr2 lab=d1a}
+T {lag rc, poly keeps the corner spread low} 430 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1600 0 0 {name=R2 w=0.5e-6 l=76e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1570 0 0 {name=lr3 lab=e1r}
+C {lab_pin.sym} 800 1630 0 0 {name=lr4 lab=e1}
+T {gap rc, poly keeps the corner spread low} 830 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=R3 w=0.5e-6 l=76e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=lr5 lab=d2r}
+C {lab_pin.sym} 1200 1630 0 0 {name=lr6 lab=d2a}
+T {lag rc, poly keeps the corner spread low} 1230 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1600 0 0 {name=R4 w=0.5e-6 l=76e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1570 0 0 {name=lr7 lab=e2r}
+C {lab_pin.sym} 1600 1630 0 0 {name=lr8 lab=e2}
+T {gap rc, poly keeps the corner spread low} 1630 1640 0 0 0.2 0.2 {}

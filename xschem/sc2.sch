@@ -32,7 +32,7 @@ C {lab_pin.sym} 220 -830 0 0 {name=l1 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 180 -800 0 0 {name=l2 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 220 -770 0 0 {name=l3 sig_type=std_logic lab=bottom_p}
 C {lab_pin.sym} 220 -800 0 0 {name=l4 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 260 -760 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 0 {name=l5 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 sig_type=std_logic lab=p1db}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 -830 0 0 {name=l9 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 580 -800 0 0 {name=l10 sig_type=std_logic lab=dacp}
 C {lab_pin.sym} 620 -770 0 0 {name=l11 sig_type=std_logic lab=bottom_p}
 C {lab_pin.sym} 620 -800 0 0 {name=l12 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 660 -760 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 660 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=M4 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l13 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 sig_type=std_logic lab=dacpb}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1020 -830 0 0 {name=l17 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 980 -800 0 0 {name=l18 sig_type=std_logic lab=dacn}
 C {lab_pin.sym} 1020 -770 0 0 {name=l19 sig_type=std_logic lab=bottom_p}
 C {lab_pin.sym} 1020 -800 0 0 {name=l20 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 1060 -760 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 1060 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=M6 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 0 {name=l21 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 980 -600 0 0 {name=l22 sig_type=std_logic lab=dacnb}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1420 -830 0 0 {name=l25 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1380 -800 0 0 {name=l26 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1420 -770 0 0 {name=l27 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1420 -800 0 0 {name=l28 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 1460 -760 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 1460 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -600 0 0 {name=M8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 0 {name=l29 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1380 -600 0 0 {name=l30 sig_type=std_logic lab=p1b}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1820 -830 0 0 {name=l33 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1780 -800 0 0 {name=l34 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1820 -770 0 0 {name=l35 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 1820 -800 0 0 {name=l36 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 1860 -760 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 1860 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -600 0 0 {name=M10 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 0 {name=l37 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1780 -600 0 0 {name=l38 sig_type=std_logic lab=p2b}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 2220 -830 0 0 {name=l41 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 2180 -800 0 0 {name=l42 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2220 -770 0 0 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2220 -800 0 0 {name=l44 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 2260 -760 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 2260 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=M12 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 0 {name=l45 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 2180 -600 0 0 {name=l46 sig_type=std_logic lab=rstb}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 220 570 0 0 {name=l63 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 180 600 0 0 {name=l64 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 220 630 0 0 {name=l65 sig_type=std_logic lab=bottom_n}
 C {lab_pin.sym} 220 600 0 0 {name=l66 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 260 640 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=M14 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l67 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 180 800 0 0 {name=l68 sig_type=std_logic lab=p1db}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l71 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 580 600 0 0 {name=l72 sig_type=std_logic lab=dacp}
 C {lab_pin.sym} 620 630 0 0 {name=l73 sig_type=std_logic lab=bottom_n}
 C {lab_pin.sym} 620 600 0 0 {name=l74 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 660 640 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=M16 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l75 sig_type=std_logic lab=vrefn}
 C {lab_pin.sym} 580 800 0 0 {name=l76 sig_type=std_logic lab=dacpb}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1020 570 0 0 {name=l79 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 980 600 0 0 {name=l80 sig_type=std_logic lab=dacn}
 C {lab_pin.sym} 1020 630 0 0 {name=l81 sig_type=std_logic lab=bottom_n}
 C {lab_pin.sym} 1020 600 0 0 {name=l82 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 1060 640 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 1060 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M18 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l83 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 980 800 0 0 {name=l84 sig_type=std_logic lab=dacnb}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1420 570 0 0 {name=l87 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1380 600 0 0 {name=l88 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1420 630 0 0 {name=l89 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1420 600 0 0 {name=l90 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 1460 640 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 1460 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=M20 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l91 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1380 800 0 0 {name=l92 sig_type=std_logic lab=p1b}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1820 570 0 0 {name=l95 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1780 600 0 0 {name=l96 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1820 630 0 0 {name=l97 sig_type=std_logic lab=summ}
 C {lab_pin.sym} 1820 600 0 0 {name=l98 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 1860 640 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 1860 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 800 0 0 {name=M22 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l99 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1780 800 0 0 {name=l100 sig_type=std_logic lab=p2b}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 2220 570 0 0 {name=l103 sig_type=std_logic lab=summ}
 C {lab_pin.sym} 2180 600 0 0 {name=l104 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2220 630 0 0 {name=l105 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2220 600 0 0 {name=l106 sig_type=std_logic lab=avss}
-T {ron 1.6 kohm at ss_hot} 2260 640 0 0 0.2 0.2 {}
+T {ron 1.45 kohm at ss_hot} 2260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 800 0 0 {name=M24 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 0 {name=l107 sig_type=std_logic lab=summ}
 C {lab_pin.sym} 2180 800 0 0 {name=l108 sig_type=std_logic lab=rstb}

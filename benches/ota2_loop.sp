@@ -1,0 +1,199 @@
+* ota2 loop gain in integrator 2 with the switches frozen
+.csparam cs_vdd={vdd}
+
+Vavdd avdd 0 {vdd}
+Vavss avss 0 0
+Iibias 0 ibias 10u
+Ribias ibias 0 10meg
+Cibias ibias 0 1p
+
+* references and common mode through their source resistance, input from ota1 at vcm
+Vvcm vcm_source 0 1.5
+Rvcm vcm_source vcm 100
+Vinp inp_source 0 1.5
+Rinp inp_source vinp 100
+Vinn inn_source 0 1.5
+Rinn inn_source vinn 100
+Vrefp refp_source 0 2.0
+Rrefp refp_source vrefp 100
+Vrefn refn_source 0 1.0
+Rrefn refn_source vrefn 100
+
+* switch controls as dc levels, set per phase below
+Vp1 p1_source 0 0
+Rp1 p1_source p1 50
+Vp1b p1b_source 0 0
+Rp1b p1b_source p1b 50
+Vp1d p1d_source 0 0
+Rp1d p1d_source p1d 50
+Vp1db p1db_source 0 0
+Rp1db p1db_source p1db 50
+Vp2 p2_source 0 0
+Rp2 p2_source p2 50
+Vp2b p2b_source 0 0
+Rp2b p2b_source p2b 50
+Vdacp dacp_source 0 0
+Rdacp dacp_source dacp 50
+Vdacpb dacpb_source 0 0
+Rdacpb dacpb_source dacpb 50
+Vdacn dacn_source 0 0
+Rdacn dacn_source dacn 50
+Vdacnb dacnb_source 0 0
+Rdacnb dacnb_source dacnb 50
+Vrst rst_source 0 0
+Rrst rst_source rst 50
+Vrstb rstb_source 0 0
+Rrstb rstb_source rstb 50
+
+xbias ibias vbp vbcp vbn vbcn avdd avss bias
+xsc vinp vinn vrefp vrefn vcm sump summ outp outn p1 p1b p1d p1db p2 p2b
++ dacp dacpb dacn dacnb rst rstb avdd avss sc2
+xota inp inn outp outn vcm vbp vbcp vbn vbcn p1 p1b p2 p2b avdd avss ota2
+
+* differential loop broken between the summing nodes and the amplifier inputs, with a
+* voltage and a current test source on each side for the double-injection method
+Vbreakp inp summ dc 0 ac 0
+Vbreakn inn sump dc 0 ac 0
+Ibreakp 0 inp dc 0 ac 0
+Ibreakn 0 inn dc 0 ac 0
+
+* wire loads as in integ2
+xw_sump sump avss cparasitic c=8f
+xw_summ summ avss cparasitic c=8f
+xw_outp outp avss cparasitic c=15f
+xw_outn outn avss cparasitic c=15f
+
+* comparator input and v2 wiring, estimated
+xload_v2p outp avss cparasitic c=30f
+xload_v2n outn avss cparasitic c=30f
+
+* dc ties in place of the clocked paths, open above 1 Hz; inductors because a 1 Tohm
+* resistor leaves ngspice without an operating point
+Lsump sump outp 1t
+Lsumm summ outn 1t
+Btie cm_tie 0 v=v(vbn)+0.5*(v(outp)+v(outn))-v(vcm)
+Ltie cm_tie xota.cmc 1t
+
+* common-mode loop broken at the cmfb device gates: their gm is cancelled in ac and
+* replaced by a test current of the same gain
+Ecmc_buffer cmc_buffer 0 xota.cmc 0 1
+Rcmc_dc cmc_buffer cmc_dc 1meg
+Ccmc_dc cmc_dc 0 1
+Gcancelp avss xota.foldp xota.cmc cmc_dc 0
+Gcanceln avss xota.foldn xota.cmc cmc_dc 0
+Vtest vtest 0 dc 0 ac 0
+Gtestp xota.foldp avss vtest 0 0
+Gtestn xota.foldn avss vtest 0 0
+
+.nodeset v(outp)=1.5 v(outn)=1.5 v(inp)=1.5 v(inn)=1.5 v(sump)=1.5 v(summ)=1.5
++ v(xota.tail)=2.3 v(xota.foldp)=0.35 v(xota.foldn)=0.35 v(xota.srcp)=2.7 v(xota.srcn)=2.7
++ v(xota.cmc)=0.8 v(xota.reftp)=0.8 v(xota.reftn)=0.8 v(xota.refbp)=1.5 v(xota.refbn)=1.5
+
+.control
+let hi = cs_vdd
+set worst_cm = 0
+foreach phase 2 1 0
+
+  * switch levels of the phase
+  let on_p1 = 0
+  let on_p2 = 0
+  let on_rst = 0
+  if $phase eq 2
+    let on_p2 = 1
+    set dm_name = dm_pm_deg
+    set cm_name = cm_pm_deg
+  end
+  if $phase eq 1
+    let on_p1 = 1
+    set dm_name = dm_pm_p1_deg
+    set cm_name = cm_pm_p1_deg
+  end
+  if $phase eq 0
+    let on_p1 = 1
+    let on_rst = 1
+    set dm_name = dm_pm_rst_deg
+    set cm_name = cm_pm_rst_deg
+  end
+  let level = hi*on_p1
+  alter vp1 dc = $&level
+  alter vp1d dc = $&level
+  let level = hi*(1-on_p1)
+  alter vp1b dc = $&level
+  alter vp1db dc = $&level
+  let level = hi*on_p2
+  alter vp2 dc = $&level
+  alter vdacn dc = $&level
+  let level = hi*(1-on_p2)
+  alter vp2b dc = $&level
+  alter vdacnb dc = $&level
+  alter vdacpb dc = $&hi
+  let level = hi*on_rst
+  alter vrst dc = $&level
+  let level = hi*(1-on_rst)
+  alter vrstb dc = $&level
+
+  * operating point and cmfb device gm
+  alter gcancelp gain = 0
+  alter gcanceln gain = 0
+  alter gtestp gain = 0
+  alter gtestn gain = 0
+  op
+  let cm_err = 1000*abs(0.5*(v(outp)+v(outn))-v(vcm))
+  if cm_err > $worst_cm
+    set worst_cm = $&cm_err
+  end
+  set gm_p = $&@n.xota.xm12.nsg13_hv_nmos[gm]
+  set gm_n = $&@n.xota.xm13.nsg13_hv_nmos[gm]
+  echo "phase $phase out cm error $&cm_err mV, cmfb gm $gm_p $gm_n"
+
+  * differential loop, voltage test then current test
+  alter @vbreakp[acmag] = 0.5
+  alter @vbreakn[acmag] = -0.5
+  alter @ibreakp[acmag] = 0
+  alter @ibreakn[acmag] = 0
+  alter @vtest[acmag] = 0
+  ac dec 20 1 10g
+  set voltage_test = $curplot
+  let vdm = v(inp)-v(inn)
+  let idm = i(vbreakp)-i(vbreakn)
+  alter @vbreakp[acmag] = 0
+  alter @vbreakn[acmag] = 0
+  alter @ibreakp[acmag] = 0.5
+  alter @ibreakn[acmag] = -0.5
+  ac dec 20 1 10g
+  let vdm = v(inp)-v(inn)
+  let idm = i(vbreakp)-i(vbreakn)
+  let v1 = {$voltage_test}.vdm
+  let i1 = {$voltage_test}.idm
+  let loop = -1/(1-1/(2*(i1*vdm-v1*idm)+v1+idm))
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac fc_dm when loop_db=0 fall=1
+  meas ac phase_dm find loop_deg at=fc_dm
+  let dm_pm = 180 + phase_dm
+  let dc_db = loop_db[0]
+  echo "$dm_name = $&dm_pm"
+  echo "phase $phase dm crossover $&fc_dm Hz, loop gain at 1 Hz $&dc_db dB"
+
+  * common-mode loop
+  alter @ibreakp[acmag] = 0
+  alter @ibreakn[acmag] = 0
+  alter @vtest[acmag] = 1
+  alter gcancelp gain = $gm_p
+  alter gcanceln gain = $gm_n
+  alter gtestp gain = $gm_p
+  alter gtestn gain = $gm_n
+  ac dec 20 1 10g
+  let loop = -v(xota.cmc)/v(vtest)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac fc_cm when loop_db=0 fall=1
+  meas ac phase_cm find loop_deg at=fc_cm
+  let cm_pm = 180 + phase_cm
+  echo "$cm_name = $&cm_pm"
+  let dc_db = loop_db[0]
+  echo "phase $phase cm crossover $&fc_cm Hz, loop gain at 1 Hz $&dc_db dB"
+end
+echo "out_cm_err_mv = $worst_cm"
+.endc
+.end
