@@ -1,5 +1,11 @@
 .include ../spice/dsm2.spice
 
+* every node gets 1 fF to ground (cshunt), a floor of wire capacitance. Without it a
+* sampling capacitor cut off in the non-overlap gap is held only by switch leakage
+* against the 55 mohm series resistor of cap_cmim, and the matrix turns singular. The
+* operating point needs klu, and reltol 1e-3 with a 1 ns step keeps a run near 3 s a cycle.
+.options reltol=1e-3 klu cshunt=1e-15
+
 * supplies, flat unless s0 < 1 (power-up from s0 times their level)
 Vavdd avdd 0 pwl(0 {s0*vdd} {tramp} {vdd})
 Vavss avss 0 0

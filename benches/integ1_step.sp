@@ -58,7 +58,6 @@ xi1 vinp vinn vrefp vrefn vcm v1p v1n vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ1
 xi2 v1p v1n vrefp vrefn vcm v2p v2n vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ2
-xcmp v2p v2n p1 p1b rst yc ycb avdd avss comp
 xdac y p2d dacp dacpb dacn dacnb avdd avss dacsel
 
 * wire loads as in the top level
@@ -74,13 +73,17 @@ xw_dacn dacn avss cparasitic c=50f
 xw_dacnb dacnb avss cparasitic c=50f
 xw_v1p v1p avss cparasitic c=20f
 xw_v1n v1n avss cparasitic c=20f
-xload_yc yc avss cparasitic c=10f
-xload_ycb ycb avss cparasitic c=10f
 xload_ck ck avss cparasitic c=10f
+
+* integrators at vcm, cmfb control near its settled level, clock in phase 2
+.ic v(v1p)=1.5 v(v1n)=1.5 v(v2p)=1.5 v(v2n)=1.5
+.ic v(xi1.sump)=1.5 v(xi1.summ)=1.5 v(xi2.sump)=1.5 v(xi2.summ)=1.5
+.ic v(xi1.xota.cmc)=0.8 v(xi2.xota.cmc)=0.9
+.ic v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
 
 .control
 save v(v1p) v(v1n) v(p2)
-tran 1n $&cs_tend
+tran 1n $&cs_tend 0 1n
 let vd = v(v1p) - v(v1n)
 
 meas tran start_a when v(p2)=$&cs_half rise=1 from=$&cs_ta

@@ -7,6 +7,7 @@ from bitstream import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "dsm2_fixture.sp"
+RUNNING = ROOT / "benches" / "dsm2_running.sp"
 CLOCK_PERIOD = 1 / 2.048e6
 FIRST_EDGE = 100e-9
 
@@ -25,24 +26,25 @@ class Run:
         self.netlist = Path(netlist)
         self.parameters = dict(parameters)
 
-    def deck(self, stop, vectors, initial=()):
+    def deck(self, stop, vectors, running):
         lines = [f"* {self.folder.name}",
                  f".include {self.header}",
                  f".include {self.netlist}",
                  f".param tperiod={CLOCK_PERIOD!r} tclk={FIRST_EDGE!r}"]
         lines += [f".param {name}={value!r}" for name, value in self.parameters.items()]
         lines += [f".include {FIXTURE}"]
-        lines += [f".ic {entry}" for entry in initial]
-        saved = " ".join(vectors)
-        lines += [".control", f"save {saved}", f"tran 2n {stop!r}",
+        if running:
+            lines += [f".include {RUNNING}"]
+        saved = " ".join(vectors.values())
+        lines += [".control", f"save {saved}", f"tran 2n {stop!r} 0 1n",
                   *(f"wrdata {name}.txt {vector}" for name, vector in vectors.items()),
                   ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, stop, vectors, initial=()):
+    def simulate(self, stop, vectors, running=True):
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / "dsm2_run.sp"
-        path.write_text(self.deck(stop, {name: vector for name, vector in vectors.items()}, initial))
+        path.write_text(self.deck(stop, vectors, running))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / "dsm2_run.log").write_text(log)

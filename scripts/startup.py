@@ -53,7 +53,7 @@ def main():
     stop = FIRST_EDGE + math.ceil((ramp_end - FIRST_EDGE) / CLOCK_PERIOD + CYCLES) * CLOCK_PERIOD
     run = Run(folder, header, netlist, {"vin": vin, "s0": 0, "tramp": RAMP, "trst": 1e-9})
     vectors = {name: f"v(xdut.{name})" for name in OUTPUTS} | {"bs": "v(bs)"}
-    files = run.simulate(stop, vectors)
+    files = run.simulate(stop, vectors, running=False)
     waves = {name: bitstream.read_wrdata(files[name]) for name in vectors}
 
     times, values = waves["bs"]

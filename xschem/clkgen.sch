@@ -31,12 +31,13 @@ C {lab_pin.sym} 600 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 640 -30 0 0 {name=l7 lab=c_sp}
 C {lab_pin.sym} 640 0 0 0 {name=l8 lab=avdd}
 T {hysteresis near 0.5 v} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M3 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 0 {name=l9 lab=avss}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=cb}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=c_sp}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=avdd}
-T {hysteresis near 0.5 v} 780 50 0 0 0.2 0.2 {}
+T {weak feedback, 0.1 v hysteresis;
+stronger makes a ps-fast flip that ngspice can not follow} 780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 0 0 0 {name=M4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=c_sn}
 C {lab_pin.sym} 1040 0 0 0 {name=l14 lab=clk}
@@ -49,12 +50,12 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=clk}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=c_sn}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=avss}
 T {hysteresis near 0.5 v} 1220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=avdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=cb}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=c_sn}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=avss}
-T {hysteresis near 0.5 v} 1440 50 0 0 0.2 0.2 {}
+T {weak feedback, 0.1 v hysteresis} 1440 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 0 0 0 {name=M7 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 30 0 0 {name=l25 lab=cs}
 C {lab_pin.sym} 1700 0 0 0 {name=l26 lab=cb}
