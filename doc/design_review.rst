@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
    * - R4
      - With the switches frozen, the CMFB control node and the summing nodes have no DC path, and ngspice falls back to a transient operating point with the OTA at a rail.
      - serious
-     - In AC benches only, a 1 Tohm resistor ties each such node to its transient-settled voltage. Each AC bench prints its output common mode. Transients start from .ic.
+     - In AC benches only, each such node is tied to its settled DC level through a 1 TH inductor, which is open above 1 Hz. A 1 Tohm resistor, as first planned, still let the operating point latch with the tail at avdd. Each AC bench prints its output common-mode error. Transients start from .ic.
      - ota1_ac, ota1_loop and ota2_loop (rows ota1_out_cm, ota1_loop_cm, ota2_loop_cm, 50 mV)
    * - R5
      - Stability was shown only in phase 2. In phase 1 the feedback factor of OTA1 is 0.96 and the crossover 2.8 times higher, which leaves about 40 degrees.

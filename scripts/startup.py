@@ -11,30 +11,42 @@ VCM = 1.5
 CM_WINDOW = 0.05
 TOGGLE_CYCLES = 32
 OUTPUTS = ("v1p", "v1n", "v2p", "v2n")
+SETTLED_BEFORE_EDGE = 5e-9
 
 
-def last_outside(times, first, second, start):
-    """Last instant after start at which the common mode of two waveforms is off vcm by more than the window."""
-    last = None
-    for time, a, b in zip(times, first, second):
-        if time >= start and abs((a + b) / 2 - VCM) > CM_WINDOW:
-            last = time
-    return last
+def settled_instants(start, stop):
+    """Ends of the half periods after start, where both integrators hold a settled output."""
+    instants = []
+    k = math.ceil((start + SETTLED_BEFORE_EDGE - FIRST_EDGE) / (CLOCK_PERIOD / 2))
+    while (instant := FIRST_EDGE + k * CLOCK_PERIOD / 2 - SETTLED_BEFORE_EDGE) <= stop:
+        instants.append(instant)
+        k += 1
+    return instants
 
 
 def settle_cycles(waves, ramp_end, stop):
-    """Whole cycles from the end of the ramp until both common modes stay in the window; never negative."""
-    worst = ramp_end
+    """Whole cycles from the end of the ramp until both common modes stay in the window; never negative.
+
+    The common mode is read at the end of every half period. The glitches of the switch and comparator
+    edges are not counted, because no stage samples an integrator output during them.
+    """
+    instants = settled_instants(ramp_end, min(stop, *(waves[name][0][-1] for name in OUTPUTS)))
+    if not instants:
+        raise bitstream.MeasurementError("the run ends before the first settled instant after the ramp")
+    worst = None
     for plus, minus in (("v1p", "v1n"), ("v2p", "v2n")):
         times, first = waves[plus]
         other_times, second = waves[minus]
         if times != other_times:
             raise bitstream.MeasurementError(f"{plus} and {minus} were written on different time points")
-        last = last_outside(times, first, second, ramp_end)
-        if last is not None and last >= times[-1]:
-            return math.ceil((stop - ramp_end) / CLOCK_PERIOD) + 1
-        if last is not None:
-            worst = max(worst, last)
+        for instant in instants:
+            common = (bitstream.value_at(times, first, instant) + bitstream.value_at(times, second, instant)) / 2
+            if abs(common - VCM) > CM_WINDOW:
+                worst = instant if worst is None else max(worst, instant)
+    if worst is None:
+        return 0
+    if worst == instants[-1]:
+        return math.ceil((stop - ramp_end) / CLOCK_PERIOD) + 1
     return max(0, math.ceil((worst - ramp_end) / CLOCK_PERIOD))
 
 
