@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist test unit signoff run clean
+.PHONY: all netlist test unit signoff run time-run clean
 
 all: netlist
 
@@ -23,6 +23,7 @@ unit:
 	python3 -m unittest discover -s tests -t . -v
 
 signoff: netlist
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \
@@ -33,6 +34,12 @@ test: unit signoff
 # whole modulator at typical on one DC input
 run: netlist
 	signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
+
+# 16 cycles of the whole modulator, timed, for the estimate of CI time
+CORNER ?= tt
+time-run: netlist
+	MODULATOR_DC_CYCLES=16 signoff sim signoff/modulator.toml modulator_dc --corner $(CORNER) --at vin=$(VIN) \
+	  --out build/time-run/$(CORNER)
 
 clean:
 	rm -rf build

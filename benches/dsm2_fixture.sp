@@ -1,10 +1,9 @@
 .include ../spice/dsm2.spice
 
-* every node gets 1 fF to ground (cshunt), a floor of wire capacitance. Without it a
-* sampling capacitor cut off in the non-overlap gap is held only by switch leakage
-* against the 55 mohm series resistor of cap_cmim, and the matrix turns singular. The
-* operating point needs klu, and reltol 1e-3 with a 1 ns step keeps a run near 3 s a cycle.
-.options reltol=1e-3 klu cshunt=1e-15
+* runs of the whole modulator stopped at random clock edges with a step of 1e-21 s, and the
+* operating point failed with the default solver. klu, 1 fF on every node (cshunt) and a step
+* of at most 1 ns in each deck's tran carry them through at the configuration's reltol 1e-4.
+.options klu cshunt=1e-15
 
 * supplies, flat unless s0 < 1 (power-up from s0 times their level)
 Vavdd avdd 0 pwl(0 {s0*vdd} {tramp} {vdd})

@@ -11,9 +11,9 @@ and the common-mode control nodes near their settled level, so the operating poi
 Simulator settings
 ------------------
 
-The decks of the whole circuit run with KLU, reltol 1e-3, a time step of at most 1 ns and 1 fF from every
-node to ground (``cshunt``). The block benches keep the configuration's reltol 1e-4. A run takes about
-3.4 s a clock cycle at tt on one thread, so the 288-cycle run of modulator_dc takes about 17 minutes.
+The decks of the whole circuit run with KLU, 1 fF from every node to ground (``cshunt``) and a time
+step of at most 1 ns, at the configuration's reltol 1e-4. A 288-cycle run of modulator_dc takes about
+5.6 s a clock cycle at tt on one thread, 27 minutes in all.
 
 Design failures
 ---------------
@@ -21,7 +21,8 @@ Design failures
 Operating point of the whole circuit
    With every source at its final value the operating point failed in gmin and source stepping, because
    the common-mode control nodes of both amplifiers connect only to capacitors. The running start gives
-   them, the integrator outputs and the summing nodes an ``.ic``, and integ1_step does the same.
+   them, the integrator outputs and the summing nodes an ``.ic``, and integ1_step does the same. Even so
+   the default sparse solver failed the operating point, at reltol 1e-4 and 1e-3 alike, and KLU solves it.
 
 Clock input stage
    The first Schmitt trigger had feedback devices as strong as its input stack (0.9 V of hysteresis). Its
@@ -29,17 +30,27 @@ Clock input stage
    step of 1e-21 s. The feedback devices are now 0.3/2 um, which leaves 0.1 V of hysteresis and an edge
    that the simulator follows.
 
-Singular matrix in the non-overlap gap
+Runs that stop at a clock edge
    With the clock stage mended, runs still stopped at random clock edges (p1 and p2 rising, at tt and
-   more often at ss_cold). ngspice always named vinp, the first free node, as the trouble node, and more
-   Newton iterations or another pivot setting did not help. Replacing cap_cmim by a bare capacitor of the same model in a
-   scratch copy made the failing ss_cold run pass, which placed the cause in the kit model's 55 mohm
-   series resistor. In the gap a sampling capacitor and its series resistor form an island held only by
-   the leakage of off switches, many orders of magnitude below the 18 S inside the island, so the matrix
-   is singular to double precision. A floor of 1 fF on every node (``cshunt``) gives the island a path at every time
-   step. KLU is still needed for the operating point, and a 2 ns maximum step still failed once in 16
-   cycles at reltol 1e-4, so the step stays at 1 ns.
+   more often at ss_cold) with a step of 1e-21 s. ngspice always named the first free node of the deck
+   (vinp, or vrefp once vinp was driven directly) as the trouble node, so the report says nothing about
+   the place. More Newton iterations, other pivot settings, trapezoidal or first-order integration, a
+   larger gmin, shunt resistors and extra load on the clock generator's delay nodes each moved the stop
+   but did not remove it. In the last accepted steps before a stop the solver was taking its largest
+   step of 1 ns across a clock-generator edge, which points at a loosely converged point that the next
+   step can't leave. Tighter acceptance cured it: reltol 1e-3 with trtol 1 ran the whole 288 cycles at
+   -0.6 V, and so does reltol 1e-4 with KLU and a 1 ns step (0.05 V at tt, 16 cycles at ss_cold). A 2 ns
+   step at reltol 1e-4 stopped once in 16 cycles at ss_cold. The 1 fF floor (``cshunt``) was added during
+   this search. Its own effect is not shown (a 48-cycle power run at reltol 1e-4 also passed without it),
+   and it is kept as a floor of wire capacitance that every node has anyway.
 
 Saved vectors of the command benches
    The first cut of the run wrapper saved the names of the output files instead of the node expressions,
    so the start-up run would have written empty files. It now saves the expressions.
+
+Start-up common mode
+   The first start-up measure read the output common mode at every time point and found 64 cycles, the
+   whole run, because of glitches of 90 mV (v1) and 225 mV (v2) lasting some 10 ns at the switch edges
+   and at the comparator's decision, while the settled common mode was within 23 mV. No stage samples
+   an integrator output during those glitches, so the measure now reads the common mode 5 ns before
+   every clock edge, and gives 10 cycles at tt.
