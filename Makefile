@@ -31,14 +31,16 @@ signoff: netlist
 
 test: unit signoff
 
-# whole modulator at typical on one DC input
+# whole modulator at typical on one DC input. The row model_agree of the same bench has no model
+# yet, so signoff exits with an error after printing the figures, and make ignores it here.
 run: netlist
-	signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
+	-signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
 
-# 16 cycles of the whole modulator, timed, for the estimate of CI time
+# 16 cycles of the whole modulator, timed, for the estimate of CI time. signoff reports the rows of
+# modulator_dc as not measured on so short a run, so its exit status is ignored here.
 CORNER ?= tt
 time-run: netlist
-	MODULATOR_DC_CYCLES=16 signoff sim signoff/modulator.toml modulator_dc --corner $(CORNER) --at vin=$(VIN) \
+	-MODULATOR_DC_CYCLES=16 signoff sim signoff/modulator.toml modulator_dc --corner $(CORNER) --at vin=$(VIN) \
 	  --out build/time-run/$(CORNER)
 
 clean:

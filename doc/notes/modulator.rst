@@ -34,11 +34,11 @@ Runs that stop at a clock edge
    With the clock stage mended, runs still stopped at random clock edges (p1 and p2 rising, at tt and
    more often at ss_cold) with a step of 1e-21 s. ngspice always named the first free node of the deck
    (vinp, or vrefp once vinp was driven directly) as the trouble node, so the report says nothing about
-   the place. More Newton iterations, other pivot settings, trapezoidal or first-order integration, a
+   the place. More Newton iterations, other pivot settings, trapezoidal integration, a
    larger gmin, shunt resistors and extra load on the clock generator's delay nodes each moved the stop
    but did not remove it. In the last accepted steps before a stop the solver was taking its largest
    step of 1 ns across a clock-generator edge, which points at a loosely converged point that the next
-   step can't leave. Tighter acceptance cured it: reltol 1e-3 with trtol 1 ran the whole 288 cycles at
+   step can't leave. Tighter acceptance carried the runs through: reltol 1e-3 with trtol 1 ran 288 cycles at
    -0.6 V, and so does reltol 1e-4 with KLU and a 1 ns step (0.05 V at tt, 16 cycles at ss_cold). A 2 ns
    step at reltol 1e-4 stopped once in 16 cycles at ss_cold. The 1 fF floor (``cshunt``) was added during
    this search. Its own effect is not shown (a 48-cycle power run at reltol 1e-4 also passed without it),
