@@ -91,6 +91,9 @@ Gtestn xota.foldn avss vtest 0 0
 + v(xota.tail)=2.3 v(xota.foldp)=0.35 v(xota.foldn)=0.35 v(xota.srcp)=2.7 v(xota.srcn)=2.7
 + v(xota.cmc)=0.8 v(xota.reftp)=0.8 v(xota.reftn)=0.8 v(xota.refbp)=1.5 v(xota.refbn)=1.5
 
+* with the sparse solver the operating point of the frozen phase 1 fails at ss_cold
+.options klu
+
 .control
 let hi = cs_vdd
 set worst_cm = 0

@@ -11,10 +11,19 @@ RUNNING = ROOT / "benches" / "dsm2_running.sp"
 CLOCK_PERIOD = 1 / 2.048e6
 FIRST_EDGE = 100e-9
 
-# ngspice reports these and still exits 0
+# ngspice reports these and still exits 0. A "singular matrix" warning is not among them: it comes
+# during gmin stepping of an operating point that then succeeds.
 FAILURES = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|unable to open|no such command|undefined parameter|"
-                      r"could not find a valid modelname|singular matrix", re.I | re.M)
+                      r"could not find a valid modelname", re.I | re.M)
+
+
+def failure(log, returncode):
+    """What went wrong in an ngspice run, or None for a run that finished."""
+    found = FAILURES.search(log)
+    if returncode != 0 or found:
+        return f"ngspice failed (exit {returncode}): {found.group(0).strip() if found else 'see dsm2_run.log'}"
+    return None
 
 
 class Run:
@@ -48,10 +57,8 @@ class Run:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / "dsm2_run.log").write_text(log)
-        if done.returncode != 0 or FAILURES.search(log):
-            found = FAILURES.search(log)
-            raise MeasurementError(f"ngspice failed (exit {done.returncode}): "
-                                   f"{found.group(0).strip() if found else 'see dsm2_run.log'}")
+        if message := failure(log, done.returncode):
+            raise MeasurementError(message)
         return {name: self.folder / f"{name}.txt" for name in vectors}
 
 
