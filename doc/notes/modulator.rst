@@ -54,3 +54,10 @@ Start-up common mode
    and at the comparator's decision, while the settled common mode was within 23 mV. No stage samples
    an integrator output during those glitches, so the measure now reads the common mode 5 ns before
    every clock edge, and gives 10 cycles at tt.
+
+Run check of the command benches
+   The first CI run failed the start-up run at ss_cold as "singular matrix", although the transient had
+   finished. ngspice prints that warning during gmin stepping of an operating point that then succeeds
+   (here with every supply at zero). The check no longer treats the warning as a failure. A stopped
+   transient still fails it through "Timestep too small" or an "Error" line, and unit tests cover these
+   cases.

@@ -139,3 +139,9 @@ Cascode bias fault
 With the NMOS cascode gates of ota1 on ``vbn`` in place of ``vbcn``, ``gain_min_db`` falls to 28.6 dB
 at tt and the output common mode moves by 560 mV. With the PMOS cascode gates on ``vbp`` in place of
 ``vbcp`` it falls to 56.7 dB.
+
+ota1_loop at ss_cold
+   In the first CI run the operating point of the phase-1 common-mode loop of ota1_loop failed at ss_cold
+   with the sparse solver, in dynamic and true gmin stepping and in source stepping. The deck now uses
+   KLU, which finds it (97.9 degrees differential and 94.3 degrees common-mode in phase 2), and the
+   figures at tt are unchanged.

@@ -33,7 +33,42 @@ rst_n ─► clkgen ─► rst, rstb to the integrator reset switches and the co
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst over the corners (tt, ss_hot, ss_cold, ff_cold) from a simulation of the
+schematic netlists with the kit's models. No block is drawn yet, so nothing is extracted. "CI 6847ed0"
+is the whole `signoff run` of commit 6847ed0 on a clean clone. Two benches failed at ss_cold in that run
+for reasons since mended (see doc/notes/modulator.rst), and their ss_cold figures come from the runs
+named in the last column.
+
+| row | figure | limit | value | corner | source | run |
+|---|---|---|---|---|---|---|
+| ota1_gain | OTA1 DC gain over ±1.6 V differential output | ≥ 60 dB | 65.9 dB | ss_hot | schematic | CI 6847ed0 |
+| ota1_pm | OTA1 phase margin, phase 2 | ≥ 60° | 92.1° | ff_cold | schematic | CI 6847ed0, ss_cold 97.9° from `signoff sim ota1_loop` on klu |
+| cmfb1_pm | OTA1 CMFB margin, phase 2 | ≥ 45° | 91.5° | ff_cold | schematic | as above, ss_cold 94.3° |
+| ota1_pm_p1, ota1_pm_rst | OTA1 phase margin, phase 1 and reset | ≥ 60° | 81.8°, 79.6° | ff_cold | schematic | as above, ss_cold 86.0°, 84.2° |
+| cmfb1_pm_p1, cmfb1_pm_rst | OTA1 CMFB margin, phase 1 and reset | ≥ 45° | 95.1°, 94.9° | ff_cold | schematic | as above, ss_cold 97.5°, 97.1° |
+| ota1_out_cm, ota1_loop_cm | OTA1 output common mode against vcm | ≤ 50 mV | 11.5 mV | ss_hot | schematic | CI 6847ed0 |
+| ota2_pm, cmfb2_pm | OTA2 margins, phase 2 | ≥ 60°, ≥ 45° | 87.4°, 89.2° | ff_cold | schematic | CI 6847ed0 |
+| ota2_pm_p1, ota2_pm_rst | OTA2 phase margin, phase 1 and reset | ≥ 60° | 74.7°, 73.3° | ff_cold | schematic | CI 6847ed0 |
+| cmfb2_pm_p1, cmfb2_pm_rst | OTA2 CMFB margin, phase 1 and reset | ≥ 45° | 86.1°, 86.9° | ss_cold | schematic | CI 6847ed0 |
+| ota2_loop_cm | OTA2 output common mode against vcm | ≤ 50 mV | 21.6 mV | ss_hot | schematic | CI 6847ed0 |
+| ota1_offset | OTA1 input offset, 3σ of 30 samples | ≤ 5 mV | 3.24 mV | tt | schematic, mismatch | CI 6847ed0 |
+| integ1_settle | integrator 1, 1 V step to 0.05% | ≤ 200 ns | 123 ns | ss_hot | schematic | CI 6847ed0 |
+| integ1_settle_large | integrator 1, largest step (0.85 V a side) | ≤ 215 ns | 139 ns | ss_hot | schematic | CI 6847ed0 |
+| sc1_ron_vgnd, sc1_ron_ref | sc1 virtual-ground and reference gates, 1.0 to 2.0 V | ≤ 500 Ω | 431 Ω | ss_hot, 1.5 V | schematic | CI 6847ed0 |
+| sc1_ron_in, sc1_ron_vcm | sc1 input and vcm gates, 1.0 to 2.0 V | ≤ 1 kΩ | 863 Ω | ss_hot, 1.5 V | schematic | CI 6847ed0 |
+| comp_offset | comparator offset, σ of 30 samples | ≤ 8 mV | 2.81 mV | tt | schematic, mismatch | CI 6847ed0 |
+| clkgen_gap | least non-overlap gap | ≥ 5 ns | 5.47 ns | ff_cold | schematic | CI 6847ed0 |
+| clkgen_p1d_lag, clkgen_p2d_lag | delayed phase after its phase | ≥ 3 ns | 3.64, 3.48 ns | ff_cold | schematic | CI 6847ed0 |
+| clkgen_current | clock generator with dacsel and the gates it drives | ≤ 25 µA | 18.3 µA | ff_cold | schematic | CI 6847ed0 |
+| dc_track_tt | sinc2 mean of 256 bits against −0.6, 0.05 and 0.7 V, tt | ≤ 1% FS | 0.019% FS | tt, −0.6 V | schematic | CI 6847ed0 |
+| dc_track | the same at every corner | ≤ 1% FS | 0.032% FS | ff_cold, −0.6 V | schematic | CI 6847ed0 |
+| startup | cycles until both output common modes stay within 50 mV | ≤ 32 | 10 | tt, ss_hot, ff_cold | schematic | CI 6847ed0, ss_cold 9 from its saved waveforms with the mended run check |
+| startup_loop | decisions that change in the last 32 start-up cycles | ≥ 8 | 20 | ff_cold, ss_cold | schematic | as above |
+| power | analog supply power, 3.3 V, 27 C | ≤ 1.8 mW | 1.13 mW | tt | schematic | CI 6847ed0 |
+| model_sndr, model_agree | model SNDR and agreement | ≥ 78 dB, ≤ 0.5% FS | not built | | | |
+| decim_bench, decim_reset, decim_route, decim_setup, decim_hold | decimator | | not built | | | |
+
+The planted fault (ota1's NMOS cascode gates on vbn instead of vbcn) fails ota1_gain in the same run.
 
 ## Tools
 
@@ -55,7 +90,13 @@ On a fresh machine each of these commands does all of its own set-up:
 
 ## CI time
 
-CI_TIME
+The 288-cycle transients of the whole modulator set the time of CI. Timed runs of 16 cycles
+(`make time-run CORNER=tt` and `CORNER=ss_cold`, ngspice on one thread with nothing else running) took
+5.9 s and 8.1 s a clock cycle, which projects 29 and 40 minutes for one 288-cycle run. In CI, with eight
+runs side by side on eight cores, the runs took 5.7 to 7.0 s a cycle. The twelve runs of dc_track and
+dc_track_tt, the four start-up runs and the block benches took 61 minutes of wall time in the CI run of
+commit 6847ed0, about twice the 30 minutes that CI aims at. The bench `minutes` of modulator_dc is 80,
+twice the projected ss_cold run.
 
 ## Top level
 
