@@ -24,10 +24,18 @@ unit:
 
 signoff: netlist
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@set -e; for config in signoff/*.toml; do \
+	@mkdir -p build/logs; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "== signoff run signoff/$${entry#*:}.toml"; cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

@@ -1,9 +1,6 @@
 .include ../spice/dsm2.spice
 
-* runs of the whole modulator stopped at random clock edges with a step of 1e-21 s, and the
-* operating point failed with the default solver. klu, 1 fF on every node (cshunt) and a step
-* of at most 1 ns in each deck's tran carry them through at the configuration's reltol 1e-4.
-.options klu cshunt=1e-15
+.include solver.inc
 
 * supplies, flat unless s0 < 1 (power-up from s0 times their level)
 Vavdd avdd 0 pwl(0 {s0*vdd} {tramp} {vdd})

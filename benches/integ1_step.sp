@@ -2,9 +2,7 @@
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 
-* the solver settings of the modulator fixture, whose runs stalled at clock edges without
-* them
-.options klu cshunt=1e-15
+.include solver.inc
 
 .param tperiod=488.28125n tclk=100n thold=4u
 * step a: references at vcm, input 0 to 1 V, sampled in cycle 3, phase 2 of cycle 3 held

@@ -13,7 +13,8 @@ def read_wrdata(path):
     """Time and value columns of an ngspice wrdata file with one vector."""
     times, values = [], []
     try:
-        text = open(path).read()
+        with open(path) as file:
+            text = file.read()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
     for number, line in enumerate(text.splitlines(), 1):

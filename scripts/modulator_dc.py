@@ -10,15 +10,15 @@ FIRST_DECISION = RESET_CYCLES + 1
 BITS = bitstream.SETTLING_BITS + bitstream.WINDOW_BITS
 
 
-def main():
+def settings():
     try:
-        vin = float(os.environ["SIGNOFF_VIN"])
-        dvdd = float(os.environ["SIGNOFF_DVDD"])
-        cycles = int(os.environ.get("MODULATOR_DC_CYCLES", BITS))
+        return float(os.environ["SIGNOFF_VIN"]), float(os.environ["SIGNOFF_DVDD"])
     except (KeyError, ValueError) as error:
-        raise bitstream.MeasurementError(f"no input, dvdd or cycle count: {error}") from None
-    if not 0 < cycles <= BITS:
-        raise bitstream.MeasurementError(f"MODULATOR_DC_CYCLES must lie in 1..{BITS}, not {cycles}")
+        raise bitstream.MeasurementError(f"no input or dvdd: {error}") from None
+
+
+def run_bits(vin, dvdd, cycles):
+    """Decisions of the first cycles after reset, and the simulation time per clock cycle."""
     folder, header, netlist = from_environment()
 
     # reset is released in the middle of phase 1, so the first decision is the next cycle's
@@ -29,15 +29,18 @@ def main():
     start = time.monotonic()
     waves = run.simulate(stop, {"bs": "v(bs)"})
     seconds = time.monotonic() - start
-    print(f"seconds_per_cycle = {seconds / (stop / CLOCK_PERIOD):.3f}")
 
-    # a shorter run only times the simulation, for the estimate of CI time
     times, values = bitstream.read_wrdata(waves["bs"])
     bits = bitstream.sample_bits(times, values, first_sample, CLOCK_PERIOD, cycles, dvdd)
-    print(f"bitstream: {''.join(map(str, bits))}")
-    if cycles < BITS:
-        return
+    return bits, seconds / (stop / CLOCK_PERIOD)
+
+
+def main():
+    vin, dvdd = settings()
+    bits, seconds_per_cycle = run_bits(vin, dvdd, BITS)
     mean = bitstream.sinc2_mean(bits)
+    print(f"seconds_per_cycle = {seconds_per_cycle:.3f}")
+    print(f"bitstream: {''.join(map(str, bits))}")
     print(f"ones_fraction = {sum(bits) / len(bits):.6f}")
     print(f"bit_mean = {mean:.6f}")
     print(f"err_pct_fs = {bitstream.error_pct_fs(mean, vin):.4f}")
