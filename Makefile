@@ -44,12 +44,10 @@ test: unit signoff
 run: netlist
 	-signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
 
-# 16 cycles of the whole modulator, timed, for the estimate of CI time. signoff reports the rows of
-# modulator_dc as not measured on so short a run, so its exit status is ignored here.
+# 16 cycles of the whole modulator, timed, for the estimate of CI time
 CORNER ?= tt
 time-run: netlist
-	-MODULATOR_DC_CYCLES=16 signoff sim signoff/modulator.toml modulator_dc --corner $(CORNER) --at vin=$(VIN) \
-	  --out build/time-run/$(CORNER)
+	signoff sim offline/timing.toml time_run --corner $(CORNER) --at vin=$(VIN) --out build/time-run/$(CORNER)
 
 clean:
 	rm -rf build
