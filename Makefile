@@ -7,17 +7,43 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist test unit signoff run time-run clean
+.PHONY: all netlist lvs-netlist layout png test unit signoff run time-run clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# the netlists that LVS reads: no wire loads, since the drawn cell carries its own
+LVS_NETLISTS := build/lvs/sc1.spice build/lvs/ota1.spice build/lvs/integ1.spice
+lvs-netlist: $(LVS_NETLISTS)
 
 # xschem needs its own folder under HOME, and undo in memory when several start at once
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+build/lvs/integ1.spice: spice/integ1.spice
+	@mkdir -p $(@D)
+	grep -v '^xw_' $< > $@
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/integ1.gds lvs-netlist
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+png: doc/integ1_layout.png
+
+doc/integ1_layout.png: build/layout/integ1.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 unit:
 	python3 -m unittest discover -s tests -t . -v

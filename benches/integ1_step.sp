@@ -1,5 +1,4 @@
 * integrator 1 settling after a 1 V differential input step and after the largest step
-.include ../spice/integ1.spice
 .include ../spice/integ2.spice
 
 * the solver settings of the modulator fixture, whose runs stalled at clock edges without
@@ -58,7 +57,7 @@ Ry y_source y 50
 
 xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ck avdd avss clkgen
 xbias ibias vbp vbcp vbn vbcn avdd avss bias
-xi1 vinp vinn vrefp vrefn vcm v1p v1n vbp vbcp vbn vbcn
+xi1 vinp vinn vrefp vrefn vcm v1p v1n sum1p sum1m sum1m sum1p vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ1
 xi2 v1p v1n vrefp vrefn vcm v2p v2n vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ2
@@ -81,7 +80,7 @@ xload_ck ck avss cparasitic c=10f
 
 * integrators at vcm, cmfb control near its settled level, clock in phase 2
 .ic v(v1p)=1.5 v(v1n)=1.5 v(v2p)=1.5 v(v2n)=1.5
-.ic v(xi1.sump)=1.5 v(xi1.summ)=1.5 v(xi2.sump)=1.5 v(xi2.summ)=1.5
+.ic v(sum1p)=1.5 v(sum1m)=1.5 v(xi2.sump)=1.5 v(xi2.summ)=1.5
 .ic v(xi1.xota.cmc)=0.8 v(xi2.xota.cmc)=0.9
 .ic v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
 
