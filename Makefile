@@ -35,8 +35,9 @@ build/lvs/integ1.spice: spice/integ1.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/integ1.gds lvs-netlist
 
+# magic reads any stale .mag of a generated device from its folder, so the folder starts empty
 build/layout/integ1.gds: layout/integ1.tcl
-	@mkdir -p $(@D)
+	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
 	@test -s $@
 
