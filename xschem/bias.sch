@@ -35,18 +35,18 @@ C {lab_pin.sym} -20 220 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 190 0 0 {name=l15 lab=avdd}
 C {lab_pin.sym} 20 220 0 0 {name=l16 lab=avdd}
 T {unit of tails and sources} 30 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=M5 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=M5 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 250 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 240 220 0 0 {name=l18 lab=vbcp}
 C {lab_pin.sym} 280 190 0 0 {name=l19 lab=psrc}
 C {lab_pin.sym} 280 220 0 0 {name=l20 lab=avdd}
-T {vds of m4 as in the ota} 290 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {density of the ota1 cascode} 290 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=2u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 250 0 0 {name=l21 lab=vbcp}
 C {lab_pin.sym} 500 220 0 0 {name=l22 lab=vbcp}
 C {lab_pin.sym} 540 190 0 0 {name=l23 lab=avdd}
 C {lab_pin.sym} 540 220 0 0 {name=l24 lab=avdd}
-T {vbcp 1.3 v below avdd} 550 260 0 0 0.2 0.2 {}
+T {ota1 m4 0.12 v over vdsat at 7u, ss_cold} 550 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M7 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} -20 440 0 0 {name=l26 lab=vbp}
@@ -59,24 +59,24 @@ C {lab_pin.sym} 240 440 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 280 410 0 0 {name=l31 lab=avdd}
 C {lab_pin.sym} 280 440 0 0 {name=l32 lab=avdd}
 T {5u for vbcn} 290 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M9 l=1u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M9 l=1u w=22u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l33 lab=vbn}
 C {lab_pin.sym} -20 660 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 20 690 0 0 {name=l35 lab=nsrc}
 C {lab_pin.sym} 20 660 0 0 {name=l36 lab=avss}
-T {vds of m10 as in the ota} 30 700 0 0 0.2 0.2 {}
+T {density of the ota1 cascode} 30 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 660 0 0 {name=M10 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 0 {name=l37 lab=nsrc}
 C {lab_pin.sym} 240 660 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 280 690 0 0 {name=l39 lab=avss}
 C {lab_pin.sym} 280 660 0 0 {name=l40 lab=avss}
 T {unit of the folding sources} 290 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=M11 l=4u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=M11 l=4u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 0 {name=l41 lab=vbcn}
 C {lab_pin.sym} 500 660 0 0 {name=l42 lab=vbcn}
 C {lab_pin.sym} 540 690 0 0 {name=l43 lab=avss}
 C {lab_pin.sym} 540 660 0 0 {name=l44 lab=avss}
-T {vbcn, fold nodes near 0.37 v} 550 700 0 0 0.2 0.2 {}
+T {fold 0.1 v over vdsat at 7u, ss_cold} 550 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 880 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 T {wire estimate} 30 920 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 850 0 0 {name=l45 lab=vbp}

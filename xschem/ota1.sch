@@ -49,30 +49,30 @@ C {lab_pin.sym} 240 220 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 280 190 0 0 {name=l19 lab=avdd}
 C {lab_pin.sym} 280 220 0 0 {name=l20 lab=avdd}
 T {58u, vds 0.35 v} 290 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=0.5u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=0.5u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 250 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 500 220 0 0 {name=l22 lab=vbcp}
 C {lab_pin.sym} 540 190 0 0 {name=l23 lab=srcp}
 C {lab_pin.sym} 540 220 0 0 {name=l24 lab=avdd}
-T {vds 0.34 v at 2.3 v out} 550 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=M7 l=0.5u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {vdsat 0.18 v at 13u, ss_hot} 550 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=M7 l=0.5u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 250 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 760 220 0 0 {name=l26 lab=vbcp}
 C {lab_pin.sym} 800 190 0 0 {name=l27 lab=srcn}
 C {lab_pin.sym} 800 220 0 0 {name=l28 lab=avdd}
-T {vds 0.34 v at 2.3 v out} 810 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M8 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vdsat 0.18 v at 13u, ss_hot} 810 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M8 l=1u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} -20 440 0 0 {name=l30 lab=vbcn}
 C {lab_pin.sym} 20 470 0 0 {name=l31 lab=foldp}
 C {lab_pin.sym} 20 440 0 0 {name=l32 lab=avss}
-T {vds 0.33 v at 0.7 v out} 30 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=M9 l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {vdsat 0.18 v at 13u, ss_hot} 30 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=M9 l=1u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 240 440 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 280 470 0 0 {name=l35 lab=foldn}
 C {lab_pin.sym} 280 440 0 0 {name=l36 lab=avss}
-T {vds 0.33 v at 0.7 v out} 290 480 0 0 0.2 0.2 {}
+T {vdsat 0.18 v at 13u, ss_hot} 290 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M10 l=2u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l37 lab=foldp}
 C {lab_pin.sym} -20 660 0 0 {name=l38 lab=vbn}

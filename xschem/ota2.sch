@@ -49,30 +49,30 @@ C {lab_pin.sym} 240 220 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 280 190 0 0 {name=l19 lab=avdd}
 C {lab_pin.sym} 280 220 0 0 {name=l20 lab=avdd}
 T {13u, budget 60u} 290 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 250 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 500 220 0 0 {name=l22 lab=vbcp}
 C {lab_pin.sym} 540 190 0 0 {name=l23 lab=srcp}
 C {lab_pin.sym} 540 220 0 0 {name=l24 lab=avdd}
-T {ota1 cascode over 4} 550 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=M7 l=0.5u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {density of ota1 cascode} 550 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 220 0 0 {name=M7 l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 250 0 0 {name=l25 lab=outn}
 C {lab_pin.sym} 760 220 0 0 {name=l26 lab=vbcp}
 C {lab_pin.sym} 800 190 0 0 {name=l27 lab=srcn}
 C {lab_pin.sym} 800 220 0 0 {name=l28 lab=avdd}
-T {ota1 cascode over 4} 810 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M8 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {density of ota1 cascode} 810 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M8 l=1u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} -20 440 0 0 {name=l30 lab=vbcn}
 C {lab_pin.sym} 20 470 0 0 {name=l31 lab=foldp}
 C {lab_pin.sym} 20 440 0 0 {name=l32 lab=avss}
-T {ota1 cascode over 4} 30 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=M9 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {density of ota1 cascode} 30 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 440 0 0 {name=M9 l=1u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 410 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 240 440 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 280 470 0 0 {name=l35 lab=foldn}
 C {lab_pin.sym} 280 440 0 0 {name=l36 lab=avss}
-T {ota1 cascode over 4} 290 480 0 0 0.2 0.2 {}
+T {density of ota1 cascode} 290 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M10 l=2u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l37 lab=foldp}
 C {lab_pin.sym} -20 660 0 0 {name=l38 lab=vbn}
