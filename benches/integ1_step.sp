@@ -85,6 +85,7 @@ xload_ck ck avss cparasitic c=10f
 .ic v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
 
 .control
+shell grep -m1 -i -e "^\* integ1, extracted" -e "^\.subckt integ1 " cells.spice
 save v(v1p) v(v1n) v(p2)
 tran 1n $&cs_tend 0 1n
 let vd = v(v1p) - v(v1n)

@@ -354,16 +354,16 @@ set y [channel [expr {[top_of] + 1.0}] {foldp avss foldn}]
 set y [channel [expr {$y + 0.8}] {foldp outp vcm p1 vbcn avss vbn p2 cmc outn foldn}]
 set y [expr {$y + 2.0}]
 row $y {
-    {sg13_hv_nmos m9a 5 1 4 outn vbcn foldn avss}
-    {sg13_hv_nmos m8a 5 1 4 outp vbcn foldp avss}
+    {sg13_hv_nmos m9a 5 1 12 outn vbcn foldn avss}
+    {sg13_hv_nmos m8a 5 1 12 outp vbcn foldp avss}
     {sg13_hv_nmos dn2a 5 1 2 avss avss avss avss}
     {sg13_hv_nmos m14 1 0.45 1 refbp p1 vcm avss}
     {sg13_hv_nmos m16 1 0.45 1 reftp p1 vbn avss}
     {sg13_hv_nmos m18 1 0.45 1 refbp p2 outp avss}
     {sg13_hv_nmos m20 1 0.45 1 reftp p2 cmc avss}
 } {
-    {sg13_hv_nmos m9b 5 1 4 outn vbcn foldn avss}
-    {sg13_hv_nmos m8b 5 1 4 outp vbcn foldp avss}
+    {sg13_hv_nmos m9b 5 1 12 outn vbcn foldn avss}
+    {sg13_hv_nmos m8b 5 1 12 outp vbcn foldp avss}
     {sg13_hv_nmos dn2b 5 1 2 avss avss avss avss}
     {sg13_hv_nmos m22 1 0.45 1 refbn p1 vcm avss}
     {sg13_hv_nmos m24 1 0.45 1 reftn p1 vbn avss}
@@ -374,16 +374,16 @@ set y [channel [expr {[top_of] + 1.0}] {outp refbp reftp avss reftn refbn outn}]
 set y [channel [expr {$y + 0.8}] {srcp outp vcm p1b vbcp avdd vbn p2b cmc outn srcn}]
 set y [expr {$y + 2.5}]
 row $y {
-    {sg13_hv_pmos m7a 5 0.5 6 outn vbcp srcn avdd}
-    {sg13_hv_pmos m6a 5 0.5 6 outp vbcp srcp avdd}
+    {sg13_hv_pmos m7a 5 0.5 12 outn vbcp srcn avdd}
+    {sg13_hv_pmos m6a 5 0.5 12 outp vbcp srcp avdd}
     {sg13_hv_pmos dp1a 5 0.5 2 avdd avdd avdd avdd}
     {sg13_hv_pmos m15 2 0.45 1 refbp p1b vcm avdd}
     {sg13_hv_pmos m17 2 0.45 1 reftp p1b vbn avdd}
     {sg13_hv_pmos m19 2 0.45 1 refbp p2b outp avdd}
     {sg13_hv_pmos m21 2 0.45 1 reftp p2b cmc avdd}
 } {
-    {sg13_hv_pmos m7b 5 0.5 6 outn vbcp srcn avdd}
-    {sg13_hv_pmos m6b 5 0.5 6 outp vbcp srcp avdd}
+    {sg13_hv_pmos m7b 5 0.5 12 outn vbcp srcn avdd}
+    {sg13_hv_pmos m6b 5 0.5 12 outp vbcp srcp avdd}
     {sg13_hv_pmos dp1b 5 0.5 2 avdd avdd avdd avdd}
     {sg13_hv_pmos m23 2 0.45 1 refbn p1b vcm avdd}
     {sg13_hv_pmos m25 2 0.45 1 reftn p1b vbn avdd}
