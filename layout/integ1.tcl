@@ -142,11 +142,12 @@ proc row {y leftside rightside} {
     }
 }
 
-# tracks of a channel, from y upward; returns the next free y
+# tracks of a channel, from y upward; returns the next free y. A pair p/n of one-sided nets
+# shares one y, mirrored about the trunk column.
 proc channel {y nets} {
     global tracks
-    foreach net $nets {
-        dict lappend tracks $net $y
+    foreach item $nets {
+        foreach net [split $item /] { dict lappend tracks $net $y }
         set y [expr {$y + 0.8}]
     }
     return $y
@@ -287,7 +288,7 @@ for {set r 0} {$r < 5} {incr r} {
 set y [buses [expr {10.0 + 4 * $rise + $unit / 2.0 + 4.0}] {sump top_p avss top_n summ}]
 
 # switch rows: nmos over the array, pmos above, p side left and n side right
-set y [channel [expr {$y + 1.0}] {avss sump rst vinp p2 vrefp p1 vcm p1d vrefn dacp vinn dacn summ}]
+set y [channel [expr {$y + 1.0}] {avss sump/summ rst vinp/vinn p2 vrefp p1 vcm p1d vrefn dacp dacn}]
 set y [expr {$y + 2.0}]
 row $y {
     {sg13_hv_nmos m11 5 0.45 1 outp rst sump avss}
@@ -304,8 +305,8 @@ row $y {
     {sg13_hv_nmos m15 5 0.45 2 bottom_n dacp vrefn avss}
     {sg13_hv_nmos m13 5 0.45 1 bottom_n p1d vinn avss}
 }
-set y [channel [expr {[top_of] + 1.0}] {outp bottom_p top_p top_n bottom_n outn}]
-set y [channel [expr {$y + 0.8}] {avdd sump rstb vinp p2b vrefp p1b vcm p1db vrefn dacpb vinn dacnb summ}]
+set y [channel [expr {[top_of] + 1.0}] {outp/outn bottom_p/bottom_n top_p/top_n}]
+set y [channel [expr {$y + 0.8}] {avdd sump/summ rstb vinp/vinn p2b vrefp p1b vcm p1db vrefn dacpb dacnb}]
 set y [expr {$y + 2.5}]
 row $y {
     {sg13_hv_pmos m12 6 0.45 3 outp rstb sump avdd}
@@ -322,7 +323,7 @@ row $y {
     {sg13_hv_pmos m16 6 0.45 6 bottom_n dacpb vrefn avdd}
     {sg13_hv_pmos m14 6 0.45 3 bottom_n p1db vinn avdd}
 }
-set y [channel [expr {[top_of] + 1.0}] {outp bottom_p top_p top_n bottom_n outn}]
+set y [channel [expr {[top_of] + 1.0}] {outp/outn bottom_p/bottom_n top_p/top_n}]
 wire
 set sc1_top [expr {$y + 1.0}]
 set shared {outp outn vcm p1 p1b p2 p2b avdd avss}
@@ -435,6 +436,15 @@ wire
 set ota1_bottom -1.0
 trunks $ota1_bottom $shared
 set ota1_reach $reach
+
+# ota1's own pins, so that the cell can be extracted alone
+foreach net {inp inn outp outn vcm vbp vbcp vbn vbcn p1 p1b p2 p2b avdd avss} {
+    set x [dict get $trunk $net]
+    lassign [dict get $reach $net] low high
+    set y [expr {($low + $high) / 2.0}]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.5}]
+    label $net c metal4
+}
 
 # ---------------------------------------------------------------------------------------------
 # integ1: ota1 over sc1, shared trunks joined, every port and probed node labelled on Metal4
