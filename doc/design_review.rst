@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one.
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, and rows U1 and U3 from the review of the drawn integrator.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - Integrator 1 drawn as two separate leaves joins its most sensitive wires (virtual grounds, outputs) only in SPICE, so a crossed or coupled wire between sc1 and ota1 would pass DRC, LVS and extraction.
      - serious
      - Integrator 1 is to be drawn as one top cell holding ota1, sc1 and their routing, and that cell is checked and extracted as a whole.
-     - the layout of integrator 1 (pending)
+     - DRC, LVS and extraction of integ1 and integ1_step on the extracted integ1 (signoff/integ1.toml)
    * - S2
      - The random offset of OTA1 adds directly to the reading, since the virtual grounds differ by it in phase 2. No bench had mismatch on OTA1.
      - serious
@@ -87,3 +87,13 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - serious
      - integ1_step holds phase 2 several times longer for the step under test, takes the final value at its end, and times settling from the p2 edge.
      - integ1_step
+   * - U1
+     - Once integ1 is a listed cell, a deck that still includes spice/integ1.spice holds two definitions, and an ``.ic`` on an inner node of the hand-written hierarchy names no node of the flat extracted netlist.
+     - serious
+     - No deck includes spice/integ1.spice. integ1 is a listed cell in both configurations, and its inner nodes cmc, foldp and foldn are labelled in the top cell under their extracted names. integ1_step prints the first line of the integ1 it holds.
+     - integ1_step in signoff/integ1.toml (extracted) and signoff/modulator.toml (schematic), the 16-cycle modulator_dc run
+   * - U3
+     - ota1_loop breaks the loop between sc1 and ota1, which are one flat cell once extracted.
+     - serious
+     - integ1 has pins of its own for the OTA inputs (inp, inn) beside the summing nodes (sump, summ), joined one level up, in the schematic and the layout alike.
+     - LVS of integ1 (29 ports); ota1_loop on the drawn cell is still open

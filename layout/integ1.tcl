@@ -1,11 +1,6 @@
-# integrator 1: sc1 (switches and common-centroid capacitor array) and ota1, each a cell of its
-# own, joined and labelled in the top cell integ1. Every net has a vertical Metal4 trunk in one
-# column at x = 0, p-side nets left of it and n-side nets right. Devices sit in rows on both sides.
-# Each device takes its drain strap up and its source, gate and body down, on Metal4 risers, to
-# one Metal3 track of each net in the channel between rows, and each track ends on its trunk.
-
 drc off
 
+# grid helpers
 proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -19,7 +14,7 @@ proc square {layer x y half} {
 
 proc selection {} { return [select bbox] }
 
-# trunk order: shared nets in the middle, mirrored pairs outward
+# trunk column at x = 0: shared nets in the middle, positive and negative nets mirrored outward
 set middle {rstb dacnb dacpb p1db p1b p2b avdd vbp vbcp tail vcm cmc vbn vbcn avss p2 p1 p1d dacp dacn rst}
 set pairs {{sump summ} {vinp vinn} {outp outn} {vrefp vrefn} {bottom_p bottom_n} {inn inp}
            {top_p top_n} {foldp foldn} {srcp srcn} {refbp refbn} {reftp reftn}}
@@ -39,7 +34,7 @@ foreach pair $pairs {
 }
 set column [expr {$edge + $index * $pitch + 2.0}]
 
-# per cell: pins {net x y up|down}, tracks net -> {y ...}, trunk ends net -> {ymin ymax}
+# routing state of the cell being drawn
 proc start {name} {
     global pins tracks reach spans
     load $name -silent
@@ -63,6 +58,8 @@ proc extend {net y} {
 proc mos {type name w l nf side x y up gate down bulk} {
     global pins
     box values 0 $y 0 $y
+    # With no top gate contact the generator puts the ring where PSD is cut back, so the ring is
+    # moved 0.7 um off the gates. Source and drain vias cover 80% to clear the Metal2 gate strap.
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 doports 0 \
         viasrc 80 viadrn 80 set_y_to_guard 0.7
     select cell $name
@@ -160,7 +157,7 @@ proc top_of {} {
     return $high
 }
 
-# risers from each pin to the nearest track of its net on its side, tracks out to the trunks
+# risers to the nearest track of their net, tracks out to the trunks
 proc wire {} {
     global pins tracks trunk spans
     foreach pin $pins {
@@ -254,13 +251,12 @@ proc buses {y nets} {
     return $y
 }
 
-# ---------------------------------------------------------------------------------------------
 # sc1
 
 start sc1
 set caps {}
 
-# common-centroid array of 1 pF units: Cs (s) 3 and Ci (i) 6 a side, a ring of dummies (d)
+# common-centroid array of 1 pF units: Cs (S) 3 and Ci (I) 6 a side, a ring of dummies (d)
 set unit 25.8
 set across 30.0
 set rise 34.0
@@ -330,9 +326,8 @@ set shared {outp outn vcm p1 p1b p2 p2b avdd avss}
 trunks $sc1_top $shared
 set sc1_reach $reach
 
-# ---------------------------------------------------------------------------------------------
-# ota1: every matched pair split in two halves, A B | B A about the trunk column, dummies at
-# the row ends
+# ota1: each matched pair in two halves, A B left and B A right of the column, dummies at the
+# row ends
 
 start ota1
 set caps {}
@@ -446,8 +441,7 @@ foreach net {inp inn outp outn vcm vbp vbcp vbn vbcn p1 p1b p2 p2b avdd avss} {
     label $net c metal4
 }
 
-# ---------------------------------------------------------------------------------------------
-# integ1: ota1 over sc1, shared trunks joined, every port and probed node labelled on Metal4
+# integ1: ota1 over sc1, shared trunks joined, pins and probed nodes labelled on Metal4
 
 load integ1 -silent
 box values 0 0 0 0
