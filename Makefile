@@ -49,7 +49,7 @@ doc/integ1_layout.png: build/layout/integ1.gds scripts/layout_png.py
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
-signoff: netlist
+signoff: netlist layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
