@@ -131,9 +131,9 @@ drawn cell carries its own wiring capacitance once extracted.
 Results
 -------
 
-The figures below come from ``signoff run -j 2 signoff/integ1.toml`` on the layout of commit 3338704
-(the script's later changes touch comments only and give the same GDS). integ1_step simulates integ1
-from its extracted netlist and clkgen, bias, integ2 and dacsel from their schematics.
+The figures below come from ``signoff run -j 2 signoff/integ1.toml`` at commit 3a311a1, which ended
+in SIGNOFF OPEN. integ1_step simulates integ1 from its extracted netlist and clkgen, bias, integ2 and
+dacsel from their schematics.
 
 .. list-table::
    :header-rows: 1
