@@ -12,7 +12,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # the EDA tools and the PDK come with the machine image and have no package
-for tool in ngspice xschem signoff; do
+for tool in ngspice xschem magic signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no IHP SG13G2 PDK under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
