@@ -6,6 +6,7 @@
 * them
 .options klu cshunt=1e-15
 
+.param ibias=10u
 .param tperiod=488.28125n tclk=100n thold=4u
 * step a: references at vcm, input 0 to 1 V, sampled in cycle 3, phase 2 of cycle 3 held
 .param tstep={tclk+2.75*tperiod} ta={tclk+3.5*tperiod}
@@ -48,7 +49,7 @@ Vrefn refn_source 0 pwl(0 1.5 {tbrst} 1.5 {tbrst+2n} 1.0)
 Rrefn refn_source vrefn 100
 Vvcm vcm_source 0 1.5
 Rvcm vcm_source vcm 100
-Iibias 0 ibias 10u
+Iibias 0 ibias {ibias}
 Ribias ibias 0 10meg
 Cibias ibias 0 1p
 

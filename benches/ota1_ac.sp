@@ -1,7 +1,9 @@
 * ota1 open-loop gain over the output swing
+.param ibias=10u
+
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
-Iibias 0 ibias 10u
+Iibias 0 ibias {ibias}
 Ribias ibias 0 10meg
 Cibias ibias 0 1p
 Vvcm vcm_source 0 1.5

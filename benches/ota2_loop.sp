@@ -1,9 +1,10 @@
 * ota2 loop gain in integrator 2 with the switches frozen
+.param ibias=10u
 .csparam cs_vdd={vdd}
 
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
-Iibias 0 ibias 10u
+Iibias 0 ibias {ibias}
 Ribias ibias 0 10meg
 Cibias ibias 0 1p
 
@@ -69,21 +70,30 @@ xload_v2n outn avss cparasitic c=30f
 
 * dc ties in place of the clocked paths, open above 1 Hz; inductors because a 1 Tohm
 * resistor leaves ngspice without an operating point
-Lsump sump outp 1t
-Lsumm summ outn 1t
+Lsump sump holdp 1t
+Lsumm summ holdn 1t
+
+* the hold sources set the charge on Ci at dc, so the outputs sit at vcm plus and minus
+* the hold while the summing nodes stay at vcm
+Vholdp outp holdp dc 0
+Vholdn outn holdn dc 0
 Btie cm_tie 0 v=v(vbn)+0.5*(v(outp)+v(outn))-v(vcm)
 Ltie cm_tie xota.cmc 1t
 
 * common-mode loop broken at the cmfb device gates: their gm is cancelled in ac and
-* replaced by a test current of the same gain
+* replaced by a test current of the same gain. The low-pass that feeds the cancellation
+* is an inductor into 1 ohm, so cmc_dc equals cmc exactly at dc; with 1 Mohm and 1 F the
+* operating point of the cancelled loop landed on a false solution (ff_cold, 13 uA).
 Ecmc_buffer cmc_buffer 0 xota.cmc 0 1
-Rcmc_dc cmc_buffer cmc_dc 1meg
-Ccmc_dc cmc_dc 0 1
+Lcmc_dc cmc_buffer cmc_dc 1meg
+Rcmc_dc cmc_dc 0 1
 Gcancelp avss xota.foldp xota.cmc cmc_dc 0
 Gcanceln avss xota.foldn xota.cmc cmc_dc 0
 Vtest vtest 0 dc 0 ac 0
 Gtestp xota.foldp avss vtest 0 0
 Gtestn xota.foldn avss vtest 0 0
+
+.include loop_gain.inc
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(inp)=1.5 v(inn)=1.5 v(sump)=1.5 v(summ)=1.5
 + v(xota.tail)=2.3 v(xota.foldp)=0.35 v(xota.foldn)=0.35 v(xota.srcp)=2.7 v(xota.srcn)=2.7
@@ -92,108 +102,125 @@ Gtestn xota.foldn avss vtest 0 0
 .control
 let hi = cs_vdd
 set worst_cm = 0
-foreach phase 2 1 0
+set worst_hold = 0
 
-  * switch levels of the phase
-  let on_p1 = 0
-  let on_p2 = 0
-  let on_rst = 0
-  if $phase eq 2
-    let on_p2 = 1
-    set dm_name = dm_pm_deg
-    set cm_name = cm_pm_deg
+* outputs at vcm first, then held at 0.8 V a side either way
+foreach hold 0 0.8 -0.8
+  set suffix = ""
+  if $hold ne 0
+    set suffix = "_swing"
   end
-  if $phase eq 1
-    let on_p1 = 1
-    set dm_name = dm_pm_p1_deg
-    set cm_name = cm_pm_p1_deg
-  end
-  if $phase eq 0
-    let on_p1 = 1
-    let on_rst = 1
-    set dm_name = dm_pm_rst_deg
-    set cm_name = cm_pm_rst_deg
-  end
-  let level = hi*on_p1
-  alter vp1 dc = $&level
-  alter vp1d dc = $&level
-  let level = hi*(1-on_p1)
-  alter vp1b dc = $&level
-  alter vp1db dc = $&level
-  let level = hi*on_p2
-  alter vp2 dc = $&level
-  alter vdacn dc = $&level
-  let level = hi*(1-on_p2)
-  alter vp2b dc = $&level
-  alter vdacnb dc = $&level
-  alter vdacpb dc = $&hi
-  let level = hi*on_rst
-  alter vrst dc = $&level
-  let level = hi*(1-on_rst)
-  alter vrstb dc = $&level
+  alter vholdp dc = $hold
+  alter vholdn dc = -$hold
 
-  * operating point and cmfb device gm
-  alter gcancelp gain = 0
-  alter gcanceln gain = 0
-  alter gtestp gain = 0
-  alter gtestn gain = 0
-  op
-  let cm_err = 1000*abs(0.5*(v(outp)+v(outn))-v(vcm))
-  if cm_err > $worst_cm
-    set worst_cm = $&cm_err
+  foreach phase 2 1 0
+
+    * switch levels of the phase
+    let on_p1 = 0
+    let on_p2 = 0
+    let on_rst = 0
+    if $phase eq 2
+      let on_p2 = 1
+      set dm_name = dm_pm{$suffix}_deg
+      set cm_name = cm_pm{$suffix}_deg
+    end
+    if $phase eq 1
+      let on_p1 = 1
+      set dm_name = dm_pm_p1{$suffix}_deg
+      set cm_name = cm_pm_p1{$suffix}_deg
+    end
+    if $phase eq 0
+      let on_p1 = 1
+      let on_rst = 1
+      set dm_name = dm_pm_rst{$suffix}_deg
+      set cm_name = cm_pm_rst{$suffix}_deg
+    end
+    let level = hi*on_p1
+    alter vp1 dc = $&level
+    alter vp1d dc = $&level
+    let level = hi*(1-on_p1)
+    alter vp1b dc = $&level
+    alter vp1db dc = $&level
+    let level = hi*on_p2
+    alter vp2 dc = $&level
+    alter vdacn dc = $&level
+    let level = hi*(1-on_p2)
+    alter vp2b dc = $&level
+    alter vdacnb dc = $&level
+    alter vdacpb dc = $&hi
+    let level = hi*on_rst
+    alter vrst dc = $&level
+    let level = hi*(1-on_rst)
+    alter vrstb dc = $&level
+
+    * operating point and cmfb device gm
+    alter gcancelp gain = 0
+    alter gcanceln gain = 0
+    alter gtestp gain = 0
+    alter gtestn gain = 0
+    op
+    let cm_err = 1000*abs(0.5*(v(outp)+v(outn))-v(vcm))
+    let hold_err = 1000*abs(v(outp)-v(outn)-2*$hold)
+    if $hold eq 0
+      if cm_err > $worst_cm
+        set worst_cm = $&cm_err
+      end
+    end
+    if hold_err > $worst_hold
+      set worst_hold = $&hold_err
+    end
+    set gm_p = $&@n.xota.xm12.nsg13_hv_nmos[gm]
+    set gm_n = $&@n.xota.xm13.nsg13_hv_nmos[gm]
+    echo "hold $hold V, phase $phase: out cm error $&cm_err mV, hold error $&hold_err mV, cmfb gm $gm_p $gm_n"
+
+    * differential loop, voltage test then current test
+    alter @vbreakp[acmag] = 0.5
+    alter @vbreakn[acmag] = -0.5
+    alter @ibreakp[acmag] = 0
+    alter @ibreakn[acmag] = 0
+    alter @vtest[acmag] = 0
+    ac dec 20 1 10g
+    set voltage_test = $curplot
+    let vdm = v(inp)-v(inn)
+    let idm = i(vbreakp)-i(vbreakn)
+    alter @vbreakp[acmag] = 0
+    alter @vbreakn[acmag] = 0
+    alter @ibreakp[acmag] = 0.5
+    alter @ibreakn[acmag] = -0.5
+    ac dec 20 1 10g
+    let vdm = v(inp)-v(inn)
+    let idm = i(vbreakp)-i(vbreakn)
+    let loop = dm_loop({$voltage_test}.vdm, {$voltage_test}.idm, vdm, idm)
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    meas ac fc_dm when loop_db=0 fall=1
+    meas ac phase_dm find loop_deg at=fc_dm
+    let dm_pm = margin_deg(phase_dm)
+    let dc_db = loop_db[0]
+    echo "$dm_name = $&dm_pm"
+    echo "hold $hold V, phase $phase: dm crossover $&fc_dm Hz, loop gain at 1 Hz $&dc_db dB"
+
+    * common-mode loop
+    alter @ibreakp[acmag] = 0
+    alter @ibreakn[acmag] = 0
+    alter @vtest[acmag] = 1
+    alter gcancelp gain = $gm_p
+    alter gcanceln gain = $gm_n
+    alter gtestp gain = $gm_p
+    alter gtestn gain = $gm_n
+    ac dec 20 1 10g
+    let loop = cm_loop(v(xota.cmc), v(vtest))
+    let loop_db = db(loop)
+    let loop_deg = 180/pi*cph(loop)
+    meas ac fc_cm when loop_db=0 fall=1
+    meas ac phase_cm find loop_deg at=fc_cm
+    let cm_pm = margin_deg(phase_cm)
+    echo "$cm_name = $&cm_pm"
+    let dc_db = loop_db[0]
+    echo "hold $hold V, phase $phase: cm crossover $&fc_cm Hz, loop gain at 1 Hz $&dc_db dB"
   end
-  set gm_p = $&@n.xota.xm12.nsg13_hv_nmos[gm]
-  set gm_n = $&@n.xota.xm13.nsg13_hv_nmos[gm]
-  echo "phase $phase out cm error $&cm_err mV, cmfb gm $gm_p $gm_n"
-
-  * differential loop, voltage test then current test
-  alter @vbreakp[acmag] = 0.5
-  alter @vbreakn[acmag] = -0.5
-  alter @ibreakp[acmag] = 0
-  alter @ibreakn[acmag] = 0
-  alter @vtest[acmag] = 0
-  ac dec 20 1 10g
-  set voltage_test = $curplot
-  let vdm = v(inp)-v(inn)
-  let idm = i(vbreakp)-i(vbreakn)
-  alter @vbreakp[acmag] = 0
-  alter @vbreakn[acmag] = 0
-  alter @ibreakp[acmag] = 0.5
-  alter @ibreakn[acmag] = -0.5
-  ac dec 20 1 10g
-  let vdm = v(inp)-v(inn)
-  let idm = i(vbreakp)-i(vbreakn)
-  let v1 = {$voltage_test}.vdm
-  let i1 = {$voltage_test}.idm
-  let loop = -1/(1-1/(2*(i1*vdm-v1*idm)+v1+idm))
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac fc_dm when loop_db=0 fall=1
-  meas ac phase_dm find loop_deg at=fc_dm
-  let dm_pm = 180 + phase_dm
-  let dc_db = loop_db[0]
-  echo "$dm_name = $&dm_pm"
-  echo "phase $phase dm crossover $&fc_dm Hz, loop gain at 1 Hz $&dc_db dB"
-
-  * common-mode loop
-  alter @ibreakp[acmag] = 0
-  alter @ibreakn[acmag] = 0
-  alter @vtest[acmag] = 1
-  alter gcancelp gain = $gm_p
-  alter gcanceln gain = $gm_n
-  alter gtestp gain = $gm_p
-  alter gtestn gain = $gm_n
-  ac dec 20 1 10g
-  let loop = -v(xota.cmc)/v(vtest)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac fc_cm when loop_db=0 fall=1
-  meas ac phase_cm find loop_deg at=fc_cm
-  let cm_pm = 180 + phase_cm
-  echo "$cm_name = $&cm_pm"
-  let dc_db = loop_db[0]
-  echo "phase $phase cm crossover $&fc_cm Hz, loop gain at 1 Hz $&dc_db dB"
 end
 echo "out_cm_err_mv = $worst_cm"
+echo "hold_err_mv = $worst_hold"
 .endc
 .end
