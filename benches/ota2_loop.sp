@@ -104,7 +104,7 @@ let hi = cs_vdd
 set worst_cm = 0
 set worst_hold = 0
 
-* outputs at vcm first, then held at 0.8 V a side either way
+* outputs at vcm first, then held at 0.8 V a side either way in phase 2 and phase 1
 foreach hold 0 0.8 -0.8
   set suffix = ""
   if $hold ne 0
@@ -114,6 +114,13 @@ foreach hold 0 0.8 -0.8
   alter vholdn dc = -$hold
 
   foreach phase 2 1 0
+
+    * reset shorts Ci, so its outputs are never held off vcm
+    if $hold ne 0
+      if $phase eq 0
+        continue
+      end
+    end
 
     * switch levels of the phase
     let on_p1 = 0
