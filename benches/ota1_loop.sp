@@ -74,13 +74,13 @@ xw_v1n outn avss cparasitic c=20f
 * resistor leaves ngspice without an operating point
 Lsump sump holdp 1t
 Lsumm summ holdn 1t
+Btie cm_tie 0 v=v(vbn)+0.5*(v(outp)+v(outn))-v(vcm)
+Ltie cm_tie xota.cmc 1t
 
 * the hold sources set the charge on Ci at dc, so the outputs sit at vcm plus and minus
 * the hold while the summing nodes stay at vcm
 Vholdp outp holdp dc 0
 Vholdn outn holdn dc 0
-Btie cm_tie 0 v=v(vbn)+0.5*(v(outp)+v(outn))-v(vcm)
-Ltie cm_tie xota.cmc 1t
 
 * common-mode loop broken at the cmfb device gates: their gm is cancelled in ac and
 * replaced by a test current of the same gain. The low-pass that feeds the cancellation

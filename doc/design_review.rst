@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one.
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, and rows T1, T2 and T5 from the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - The non-overlap gap spreads about two times between ff_cold and ss_hot, output swing was checked only cold, and OTA thermal noise was taken equal to the switch noise.
      - moderate
      - Gap and settling window per corner, swing at ss_hot and ss_cold, OTA noise at 1.5 times the switch noise.
-     - integ1_step and ota1_ac at every corner; the .noise estimate (pending)
+     - integ1_step and ota1_ac at every corner; ota1_noise (row ota1_noise_snr)
    * - S1
      - Integrator 1 drawn as two separate leaves joins its most sensitive wires (virtual grounds, outputs) only in SPICE, so a crossed or coupled wire between sc1 and ota1 would pass DRC, LVS and extraction.
      - serious
@@ -87,3 +87,18 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - serious
      - integ1_step holds phase 2 several times longer for the step under test, takes the final value at its end, and times settling from the p2 edge.
      - integ1_step
+   * - T1
+     - OTA1 held its gain only at exactly 10 uA of ibias. At ss_hot the gain over the 1.6 V differential swing fell from 65.9 dB at 10 uA to 61.6 dB at 13 uA, while ibias comes from an on-chip reference that spreads by tens of percent.
+     - serious
+     - ibias is 10 uA plus or minus 30%. Wider cascodes in ota1 (and ota2 at the same density) and re-centred vbcp and vbcn diodes. The least gain is now 67.7 dB at ss_hot and 13 uA.
+     - ota1_ac, ota1_loop and integ1_step at 7 and 13 uA (rows ending in _ibias), the locked rows at 10 uA
+   * - T2
+     - OTA1 flicker noise is 2.4 times the 5 uV first budgeted, and the noise estimate was not yet a bench.
+     - moderate
+     - The .noise bench gives kT/C, sampled thermal and flicker noise in band and their SNR for a -6 dBFS tone.
+     - ota1_noise (rows ota1_noise_snr, ota1_noise_cm, ota1_noise_thermal)
+   * - T5
+     - The loop margins were measured with the outputs at vcm only, where the cascodes have most headroom.
+     - moderate
+     - The loop benches also hold the outputs at vcm plus and minus 0.8 V in phase 2 and phase 1. Their loop-gain arithmetic sits in one include that unit tests check on known two-pole loops.
+     - ota1_loop and ota2_loop (rows ending in _swing, ota1_loop_hold, ota2_loop_hold), tests/test_loop_gain.py

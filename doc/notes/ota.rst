@@ -13,11 +13,56 @@ common mode in every phase and ``cmc`` settles at ``vbn`` plus the output common
 
 ota2 is ota1 at a quarter of the current, with Cc 0.1 pF and refresh capacitors of 0.05 pF.
 
-The bias cell mirrors the 10 uA reference into a PMOS unit (20/1 um in two fingers) and an NMOS unit
-(10/2 um in two fingers). Both references are low-voltage cascoded, so the unit sees the same drain
-voltage as the tail and source devices that copy it. ``vbcp`` is set about 1.3 V below ``avdd`` so the
-PMOS sources keep 0.35 V and the PMOS cascodes keep 0.34 V at an output of 2.3 V and a 3.0 V supply.
-``vbcn`` places the fold nodes near 0.37 V.
+The bias cell mirrors the reference into a PMOS unit (20/1 um in two fingers) and an NMOS unit
+(10/2 um in two fingers). Both references are low-voltage cascoded, and their cascodes (20/0.5 um PMOS,
+22/1 um NMOS) run at the current density of the ota1 cascodes, so the unit sees the same drain voltage as
+the tail and source devices that copy it. ``vbcp`` and ``vbcn`` come from diodes (2.5/2 um PMOS and
+1.7/4 um NMOS) fed from the reference.
+
+ibias is 10 uA with a spread of 30%, and every current of both amplifiers follows it. The diodes set the
+drain voltage of the PMOS sources and of the folding sources, and that voltage grows with the current
+faster than the saturation voltage of the devices it protects. The diodes are sized so that at 13 uA and
+ss_hot the PMOS cascode keeps 0.11 V and the NMOS cascode 0.08 V over their saturation voltage at a
+2.3 V and a 0.7 V output, while at 7 uA and ss_cold the PMOS sources keep 0.13 V and the folding sources
+0.1 V (operating points of the ota1_ac circuit at the ends of its sweep). The cascodes are wide (120/0.5 um PMOS, 120/1 um NMOS in ota1), so their own saturation voltage is
+near 0.18 V at 13 uA and ss_hot. ota2 has cascodes of the same current density (30/0.5 um and 30/1 um).
+
+.. list-table:: Devices of ota1
+   :header-rows: 1
+
+   * - device
+     - function
+     - W/L (um), fingers
+   * - M1
+     - tail, 11 bias units
+     - 220/1, 22
+   * - M2, M3
+     - input pair
+     - 160/1, 16
+   * - M4, M5
+     - PMOS sources
+     - 110/1, 11
+   * - M6, M7
+     - PMOS cascodes
+     - 120/0.5, 24
+   * - M8, M9
+     - NMOS cascodes
+     - 120/1, 24
+   * - M10, M11
+     - folding sources on ``vbn``
+     - 60/2, 12
+   * - M12, M13
+     - folding sources on ``cmc``
+     - 52/2, 12
+   * - M14 to M29
+     - refresh switches
+     - 1/0.45 NMOS, 2/0.45 PMOS
+   * - C1, C2
+     - Cc, 0.4 pF
+     - 16.33 x 16.33
+   * - C3, C4
+     - refresh, 0.1 pF
+     - 8.165 x 8.165
 
 .. list-table:: Currents at tt, 3.3 V, 27 C
    :header-rows: 1
@@ -31,7 +76,7 @@ PMOS sources keep 0.35 V and the PMOS cascodes keep 0.34 V at an output of 2.3 V
      - 118 uA
      - 58 uA
      - 60 uA on vbn, the rest on cmc
-     - 234.5 uA
+     - 234.1 uA
    * - ota2
      - 30 uA
      - 13 uA
@@ -41,7 +86,10 @@ PMOS sources keep 0.35 V and the PMOS cascodes keep 0.34 V at an output of 2.3 V
      -
      -
      -
-     - 32 uA
+     - 32.1 uA
+
+The supply currents of ota1 and bias are from the operating point of the ota1_ac circuit at tt and
+10 uA with the present sizes, and ota2's from its first-cut runs, since only its cascodes changed.
 
 Testbenches
 -----------
@@ -57,53 +105,278 @@ broken between the summing nodes and the amplifier inputs, and the loop gain com
 current injection (the double-injection method), because the input pair's gate capacitance is too large
 for a plain voltage injection. The common-mode loop is broken at the gates of the two devices on ``cmc``:
 their gm is cancelled in ac by controlled sources, and test sources of the same gain drive the fold nodes.
-Phase margin is 180 degrees plus the phase of the loop gain where its magnitude falls through 0 dB.
+Phase margin is 180 degrees plus the phase of the loop gain where its magnitude falls through 0 dB. The
+loop-gain formulas sit in one control include, ``benches/loop_gain.inc``. The unit tests
+(tests/test_loop_gain.py) run the same include and the same measure on two loops of ideal elements with
+the breaks of the benches: a differential two-pole loop whose input capacitance equals Cs plus Cf, so
+that both injections matter (60.066 degrees against 60.066 in closed form), and a common-mode two-pole
+loop with its gm cancelled and replaced (57.204 against 57.204). The tolerance is 0.1 degree. The tests
+also run copies of the include with the factor 2 dropped or a sign swapped, which must miss by more than
+1 degree or fail, and a garbled deck and a missing include, which must fail.
+
+Each phase is measured with the outputs at vcm, and phase 2 and phase 1 again with the outputs held at
+vcm plus and minus 0.8 V (1.6 V differential, either sign), where the cascodes have least headroom. The
+hold is a dc source in series with each summing-node tie, so the charge on Ci sets the outputs while the
+summing nodes stay at vcm. Reset shorts Ci, so its outputs never sit off vcm and it is not held.
+``hold_err_mv`` is the largest distance of the differential output from the held value.
 
 In these ac benches the summing nodes and ``cmc`` have no dc path. Each summing node is tied to the output
 of its side (across Ci) and ``cmc`` to ``vbn`` plus the output common-mode error, the dc equivalent of the
 refresh branch. The ties are 1 TH inductors, so they act only at dc.
 
+The benches ``ota1_ac``, ``ota1_loop``, ``ota2_loop``, ``ota1_noise`` and ``integ1_step`` take the
+reference current as the parameter ``ibias`` (10 uA unless a row sets it), and rows of the project's own
+hold the ota1 figures at 7 and 13 uA.
+
 ``ota1_offset`` closes ota1 in unity feedback and prints the differential output, which equals the input
 offset within 1/gain. Each run is one mismatch sample of the kit's statistical models.
+
+``ota1_noise`` closes ota1 in unity feedback with the noise input in series with one amplifier input and
+reads the input-referred density of a .noise analysis, run without KLU because KLU breaks .noise. The
+figures are an estimate from .noise, because ngspice has no periodic noise analysis and its devices make
+no noise in a transient. ``density_1k_nv`` is the density at 1 kHz, ``white_nv`` the density at 1 MHz,
+and ``inband_uv`` the rms integral from 31.25 Hz to 8 kHz. A second ota1 in the same deck sits in the
+phase-2 network of integrator 1 (Cs 3 pF and Ci 6 pF a side, as plain capacitors) and gives the -3 dB
+frequency from its input to its summing nodes. The noise bandwidth is pi/2 times that frequency, because
+the summing nodes follow the input through the gate capacitance far above it, so an integral of the whole
+transfer would count that floor. ``noise_snr_db`` is the SNR of a -6 dBFS tone (0.125 V^2 differential)
+against three powers referred to the input in band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - in-band power
+   * - kT/C of both phases on Cs
+     - 4kT/(Cs OSR), at the temperature of the corner
+   * - OTA1 thermal noise, sampled once a cycle and folded into the Nyquist band
+     - white density squared, times the noise bandwidth, over OSR
+   * - OTA1 flicker noise
+     - in-band integral squared, less the white density squared times the band
+
+``thermal_ratio`` divides the white density squared by 4kT(2/3)/gm of the two input devices, and shows
+that the kit's devices make noise in .noise. A folded cascode adds the folding and PMOS sources, which
+gives about 5. ``out_cm_err_mv`` guards the operating point as in the other ac benches.
 
 Results
 -------
 
-All figures are from the schematic netlists.
+All figures are from the schematic netlists, simulated with ``signoff sim`` and the bench at its commit.
+Nothing is extracted. The ibias runs are ``--at ibias=7u,10u,13u``.
 
-.. list-table::
+.. list-table:: ota1_ac gain_min_db in dB (signoff sim ota1_ac, every corner, commit bb828bb)
+   :header-rows: 1
+
+   * - ibias
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 7 uA
+     - 71.56
+     - 70.93
+     - 71.58
+     - 71.51
+   * - 10 uA
+     - 71.36
+     - 69.93
+     - 71.46
+     - 71.46
+   * - 13 uA
+     - 70.82
+     - 67.73
+     - 71.17
+     - 71.29
+
+The output common-mode error of ota1_ac is 9.3 to 12.0 mV, the largest at ss_hot and 13 uA. Before the
+change the gain at ss_hot was 68.2, 65.9 and 61.6 dB at 7, 10 and 13 uA (scratch runs of the ota1_ac
+circuit on the first-cut netlists, and ``signoff sim ota1_ac --corner ss_hot --at ibias=13u`` for 13 uA).
+
+.. list-table:: ota1_loop, least margin over the four corners in degrees (signoff sim ota1_loop, every corner, commit bb828bb)
+   :header-rows: 1
+
+   * - figure
+     - 7 uA
+     - 10 uA
+     - 13 uA
+   * - dm_pm_deg
+     - 90.41 ff_cold
+     - 91.39 ff_cold
+     - 92.26 ff_cold
+   * - dm_pm_p1_deg
+     - 80.31 ff_cold
+     - 80.33 ff_cold
+     - 80.43 ff_cold
+   * - dm_pm_rst_deg
+     - 78.19 ff_cold
+     - 78.04 ff_cold
+     - 78.08 ff_cold
+   * - cm_pm_deg
+     - 91.12 ff_cold
+     - 91.61 ff_cold
+     - 92.06 ff_cold
+   * - cm_pm_p1_deg
+     - 95.31 ff_cold
+     - 95.64 ff_cold
+     - 95.98 ff_cold
+   * - cm_pm_rst_deg
+     - 95.13 ff_cold
+     - 95.44 ff_cold
+     - 95.75 ff_cold
+   * - dm_pm_swing_deg
+     - 90.40 ff_cold
+     - 91.38 ff_cold
+     - 92.25 ff_cold
+   * - dm_pm_p1_swing_deg
+     - 80.14 ff_cold
+     - 80.15 ff_cold
+     - 80.25 ff_cold
+   * - cm_pm_swing_deg
+     - 91.12 ff_cold
+     - 91.61 ff_cold
+     - 92.06 ff_cold
+   * - cm_pm_p1_swing_deg
+     - 95.27 ff_cold
+     - 95.61 ff_cold
+     - 95.95 ff_cold
+   * - out_cm_err_mv
+     - 10.47 ss_hot
+     - 11.28 ss_hot
+     - 11.96 ss_hot
+
+hold_err_mv stays under 0.36 mV. At ss_hot and 10 uA the margins are 97.9 (p2), 86.7 (p1) and 84.9 (reset)
+degrees differential and 94.9, 99.3 and 98.8 degrees common mode, and at ss_cold 97.3, 84.7, 82.9 and
+94.1, 97.7, 97.3.
+
+.. list-table:: ota2_loop, least margin over the four corners in degrees (signoff sim ota2_loop, every corner, commit bb828bb)
+   :header-rows: 1
+
+   * - figure
+     - 7 uA
+     - 10 uA
+     - 13 uA
+   * - dm_pm_deg
+     - 86.47 ff_cold
+     - 86.76 ff_cold
+     - 87.05 ff_cold
+   * - dm_pm_p1_deg
+     - 73.74 ff_cold
+     - 73.24 ff_cold
+     - 72.91 ff_cold
+   * - dm_pm_rst_deg
+     - 72.51 ff_cold
+     - 71.76 ff_cold
+     - 71.27 ff_cold
+   * - cm_pm_deg
+     - 88.20 ff_cold
+     - 88.33 ff_cold
+     - 88.48 ff_cold
+   * - cm_pm_p1_deg
+     - 85.51 ss_cold
+     - 85.24 ss_cold
+     - 85.08 ss_cold
+   * - cm_pm_rst_deg
+     - 86.12 ss_cold
+     - 85.94 ss_cold
+     - 85.83 ss_cold
+   * - dm_pm_swing_deg
+     - 86.44 ff_cold
+     - 86.73 ff_cold
+     - 87.03 ff_cold
+   * - dm_pm_p1_swing_deg
+     - 73.70 ff_cold
+     - 73.19 ff_cold
+     - 72.87 ff_cold
+   * - cm_pm_swing_deg
+     - 88.18 ff_cold
+     - 88.31 ff_cold
+     - 88.46 ff_cold
+   * - cm_pm_p1_swing_deg
+     - 85.48 ss_cold
+     - 85.23 ss_cold
+     - 85.08 ss_cold
+   * - out_cm_err_mv
+     - 19.29 ss_hot
+     - 21.33 ss_hot
+     - 23.07 ss_hot
+
+.. list-table:: integ1_step settle_ns and settle_large_ns in ns (signoff sim integ1_step, every corner, commit bb828bb)
+   :header-rows: 1
+
+   * - ibias
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 7 uA
+     - 114.7, 138.7
+     - 152.0, 176.4
+     - 120.1, 147.5
+     - 88.4, 110.4
+   * - 10 uA
+     - 91.8, 108.0
+     - 123.2, 139.0
+     - 96.9, 115.2
+     - 70.2, 85.3
+   * - 13 uA
+     - 79.0, 90.9
+     - 107.2, 118.3
+     - 83.9, 97.4
+     - 60.0, 71.3
+
+At 7 uA the tail and gm fall by 30%, so settling at ss_hot takes 152 and 176 ns against the 200 and 215 ns
+of the rows.
+
+.. list-table:: ota1_noise at 10 uA (signoff sim ota1_noise, every corner, commit bb828bb)
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
-   * - ota1_ac gain_min_db
-     - 69.07
-     - 65.85
-   * - ota1_ac out_cm_err_mv
-     - 10.6
-     - 11.5
-   * - ota1_loop dm_pm_deg, p1, rst
-     - 94.7, 84.5, 82.5
-     - 98.4, 87.8, 86.0
-   * - ota1_loop cm_pm_deg, p1, rst
-     - 92.8, 96.4, 96.1
-     - 94.9, 99.2, 98.7
-   * - ota1_loop out_cm_err_mv
-     - 10.6
-     - 11.5
-   * - ota2_loop dm_pm_deg, p1, rst
-     - 89.3, 76.1, 74.5
-     - not run
-   * - ota2_loop cm_pm_deg, p1, rst
-     - 90.2, 86.3, 87.1
-     - not run
-   * - ota2_loop out_cm_err_mv
-     - 19.0
-     - not run
-   * - ota1_offset, 3 sigma of 30 samples
-     - 3.24 mV
-     - not run
+     - ss_cold
+     - ff_cold
+   * - density_1k_nv (nV/rtHz)
+     - 134.2
+     - 162.4
+     - 117.2
+     - 108.7
+   * - white_nv (nV/rtHz)
+     - 13.47
+     - 16.95
+     - 11.12
+     - 10.62
+   * - inband_uv (uV rms, 31.25 Hz to 8 kHz)
+     - 10.30
+     - 12.45
+     - 9.00
+     - 8.35
+   * - noise bandwidth (MHz)
+     - 36.8
+     - 29.5
+     - 40.8
+     - 45.4
+   * - p_ktc, p_thermal, p_flicker (1e-11 V^2)
+     - 4.32, 5.21, 10.46
+     - 5.44, 6.62, 15.28
+     - 3.35, 3.94, 8.01
+     - 3.35, 4.00, 6.88
+   * - noise_snr_db
+     - 87.96
+     - 86.60
+     - 89.12
+     - 89.44
+   * - thermal_ratio
+     - 5.18
+     - 5.33
+     - 5.12
+     - 5.01
+
+Flicker noise is the largest of the three at every corner. The wider cascodes leave it where the first
+cut had it (12 uV rms at 105 C), because the cascodes add little noise. Larger input and folding devices
+would lower it, at the cost of input capacitance and fold-node capacitance, and chopping is the later cure.
+
+ota1_offset gives 3.25 mV three sigma over its 30 samples at tt (signoff sim ota1_offset, tt, commit
+bb828bb), against 3.24 mV for the first cut.
 
 Design failures
 ---------------
@@ -133,15 +406,49 @@ the common-mode loop gain at 1 Hz to 14 dB. A buffer now drives the low-pass.
 
 ota2 current. Scaled by four, ota2 drew 61.9 uA. Its PMOS sources were cut to 25 um, which gives 58.7 uA.
 
+Operating point of ota1_loop at ss_cold. In the first CI run the operating point of the phase-1
+common-mode loop of ota1_loop failed at ss_cold with the sparse solver, in dynamic and true gmin stepping
+and in source stepping. The deck now uses KLU, which finds it (97.9 degrees differential and 94.3 degrees
+common-mode in phase 2), and the figures at tt are unchanged.
+
+Gain over the ibias range. The first cut held 65.9 dB at ss_hot only at 10 uA of ibias, and 61.6 dB at
+13 uA. At 13 uA and a 0.7 V output the NMOS cascode had 0.27 V against a saturation voltage of 0.23 V,
+and at 2.3 V the PMOS cascode 0.29 V against 0.21 V, while the folding sources and the PMOS sources had
+0.16 and 0.21 V to spare. The ``vbcn`` diode was a 1.3/4 um device at a high overdrive, so the fold nodes
+rose with the current much faster than the saturation voltage of the folding sources, and the ``vbcp``
+diode did the same to the PMOS sources. The cascodes were widened (PMOS 60 to 120 um, NMOS 40 to 120 um),
+the ``vbcn`` diode widened to 1.7 um, which lowers the fold nodes, and the ``vbcp`` diode to 2.5 um. The
+``vbcp`` diode width moved the gain by less than 0.3 dB between 2 and 4.5 um, because the NMOS side set
+the limit. A 3 um ``vbcn`` diode put the folding sources into triode (59 dB at ss_hot). The least gain is
+now 67.7 dB, at ss_hot and 13 uA. ota2 shares the bias, and with its first-cut cascodes the new
+``vbcn`` cut its gain at 13 uA and ss_hot to 63.2 dB, so its cascodes follow the ota1 density.
+
+False operating point of the common-mode break. At ff_cold and 13 uA the phase-1 common-mode loop of
+ota1_loop read -8.4 dB at 1 Hz and no crossover, with KLU, and the first-cut netlists did the same. The
+operating point of that ac analysis had the outputs at 2.37 V and the low-passed copy of ``cmc`` at 7 mV
+instead of 1.35 V. The 1 MOhm and 1 F low-pass leaves that node weakly defined at dc, so the cancelling
+sources drew current. An inductor of 1 MH into 1 Ohm gives the same low-pass with the node pinned to
+``cmc`` at dc, and the margins agree with a run on the sparse solver (95.96 against 95.98 degrees).
+Without KLU the operating point of the phase-1 common-mode loop still fails at ss_cold and 13 uA, so KLU
+stays in ota1_loop.
+
+Held outputs in reset. The first held runs also held the outputs in reset, where the reset gates short Ci,
+so the hold source drove current through the gates and gave 64 to 79 degrees for a state that never
+occurs. Reset is now measured at vcm only.
+
+Noise bandwidth. The first estimate integrated the squared transfer from the amplifier input to the
+summing nodes up to 10 GHz and gave 139 MHz at ss_hot. Far above the loop bandwidth the summing nodes
+still follow the input source by about 8% through the gate capacitance, and the integral counted that
+floor. The bench now takes pi/2 times the -3 dB frequency (29.5 MHz at ss_hot).
+
+Planted fault. The patch of the cascode-bias fault carries the sizes of its context lines, so it was
+made again against the new schematic.
+
 Cascode bias fault
 ------------------
 
-With the NMOS cascode gates of ota1 on ``vbn`` in place of ``vbcn``, ``gain_min_db`` falls to 28.6 dB
-at tt and the output common mode moves by 560 mV. With the PMOS cascode gates on ``vbp`` in place of
-``vbcp`` it falls to 56.7 dB.
-
-ota1_loop at ss_cold
-   In the first CI run the operating point of the phase-1 common-mode loop of ota1_loop failed at ss_cold
-   with the sparse solver, in dynamic and true gmin stepping and in source stepping. The deck now uses
-   KLU, which finds it (97.9 degrees differential and 94.3 degrees common-mode in phase 2), and the
-   figures at tt are unchanged.
+With the NMOS cascode gates of ota1 on ``vbn`` in place of ``vbcn`` (tests/faults/ota1_cascode_bias.patch),
+``gain_min_db`` falls to 41.8 dB at tt, 40.9 dB at ss_hot, 42.6 dB at ss_cold and 43.0 dB at ff_cold with
+the present sizes (the ota1_ac circuit on the patched schematic, run outside signoff, commit 796b2a9). With
+the first-cut sizes it fell to 28.6 dB at tt. With the PMOS cascode gates on ``vbp`` in place of ``vbcp``
+the first cut fell to 56.7 dB.
