@@ -371,9 +371,14 @@ of the rows.
      - 5.12
      - 5.01
 
-Flicker noise is the largest of the three at every corner. The wider cascodes leave it where the first
+At ss_hot the estimate is 86.73 dB at 7 uA and 86.48 dB at 13 uA (signoff sim ota1_noise, ss_hot,
+``--at ibias=7u,13u``, commit 11f41b8). Flicker noise is the largest of the three at every corner. The wider cascodes leave it where the first
 cut had it (12 uV rms at 105 C), because the cascodes add little noise. Larger input and folding devices
 would lower it, at the cost of input capacitance and fold-node capacitance, and chopping is the later cure.
+
+The analog supply power of the running modulator is 1.128 mW at tt (signoff sim power, tt, commit
+bb828bb), against 1.13 mW for the first cut, because the wider cascodes and the re-centred diodes leave
+every current as it was.
 
 ota1_offset gives 3.25 mV three sigma over its 30 samples at tt (signoff sim ota1_offset, tt, commit
 bb828bb), against 3.24 mV for the first cut.
