@@ -104,12 +104,12 @@ C {lab_pin.sym} 600 220 0 0 {name=l54 lab=rst_n}
 C {lab_pin.sym} 640 190 0 0 {name=l55 lab=r_sp}
 C {lab_pin.sym} 640 220 0 0 {name=l56 lab=avdd}
 T {hysteresis near 0.5 v} 560 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 220 0 0 {name=M15 l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 220 0 0 {name=M15 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 250 0 0 {name=l57 lab=avss}
 C {lab_pin.sym} 820 220 0 0 {name=l58 lab=rnb}
 C {lab_pin.sym} 860 190 0 0 {name=l59 lab=r_sp}
 C {lab_pin.sym} 860 220 0 0 {name=l60 lab=avdd}
-T {hysteresis near 0.5 v} 780 270 0 0 0.2 0.2 {}
+T {weak feedback, as in the clk stage} 780 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 220 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 190 0 0 {name=l61 lab=r_sn}
 C {lab_pin.sym} 1040 220 0 0 {name=l62 lab=rst_n}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 1260 220 0 0 {name=l66 lab=rst_n}
 C {lab_pin.sym} 1300 250 0 0 {name=l67 lab=r_sn}
 C {lab_pin.sym} 1300 220 0 0 {name=l68 lab=avss}
 T {hysteresis near 0.5 v} 1220 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 220 0 0 {name=M18 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 220 0 0 {name=M18 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 0 {name=l69 lab=avdd}
 C {lab_pin.sym} 1480 220 0 0 {name=l70 lab=rnb}
 C {lab_pin.sym} 1520 250 0 0 {name=l71 lab=r_sn}
 C {lab_pin.sym} 1520 220 0 0 {name=l72 lab=avss}
-T {hysteresis near 0.5 v} 1440 270 0 0 0.2 0.2 {}
+T {weak feedback, as in the clk stage} 1440 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 220 0 0 {name=M19 l=0.45u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 250 0 0 {name=l73 lab=rr}
 C {lab_pin.sym} 1700 220 0 0 {name=l74 lab=rnb}
