@@ -2,6 +2,10 @@
 
 .param vsw=1.5
 
+* the test signal is a few mV on a node at 1 to 2 V, so the configuration's reltol of 1e-4 would
+* stop newton with up to 1% error in the resistance
+.options reltol=1e-7 vntol=1e-9
+
 Vavdd avdd 0 {vdd}
 Vavss avss 0 0
 
@@ -21,13 +25,15 @@ Voutn outn sw 0
 Ron on avdd 50
 Roff off avss 50
 
-* one instance a gate group, only that group closed
+* one instance a gate group, closed with the gates of its own phase as in operation, so both
+* plates of Cs have a dc path. With the top plate held only by open gates, the operating point
+* failed at the cold corners and fell back to a transient one.
 *                              p1  p1b p1d p1db p2  p2b dacp dacpb dacn dacnb rst rstb
-xin   vinp vinn vrefp vrefn vcm sump summ outp outn off on  on  off  off on  off  on    off  on    off on   avdd avss sc1
-xdacp vinp vinn vrefp vrefn vcm sump summ outp outn off on  off on   off on  on   off   off  on    off on   avdd avss sc1
-xdacn vinp vinn vrefp vrefn vcm sump summ outp outn off on  off on   off on  off  on    on   off   off on   avdd avss sc1
-xvcm  vinp vinn vrefp vrefn vcm sump summ outp outn on  off off on   off on  off  on    off  on    off on   avdd avss sc1
-xvgnd vinp vinn vrefp vrefn vcm sump summ outp outn off on  off on   on  off off  on    off  on    off on   avdd avss sc1
+xin   vinp vinn vrefp vrefn vcm sump summ outp outn on  off on  off  off on  off  on    off  on    off on   avdd avss sc1
+xdacp vinp vinn vrefp vrefn vcm sump summ outp outn off on  off on   on  off on   off   off  on    off on   avdd avss sc1
+xdacn vinp vinn vrefp vrefn vcm sump summ outp outn off on  off on   on  off off  on    on   off   off on   avdd avss sc1
+xvcm  vinp vinn vrefp vrefn vcm sump summ outp outn on  off on  off  off on  off  on    off  on    off on   avdd avss sc1
+xvgnd vinp vinn vrefp vrefn vcm sump summ outp outn off on  off on   on  off on   off   off  on    off on   avdd avss sc1
 
 * test current into the far side of each closed gate, one ampere a volt of vctl
 Vctl ctl 0 0
