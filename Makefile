@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist test unit signoff run time-run clean
+.PHONY: all netlist test unit signoff run time-run crossings comp-in-place clean
 
 all: netlist
 
@@ -42,6 +42,20 @@ CORNER ?= tt
 time-run: netlist
 	-MODULATOR_DC_CYCLES=16 signoff sim signoff/modulator.toml modulator_dc --corner $(CORNER) --at vin=$(VIN) \
 	  --out build/time-run/$(CORNER)
+
+# each block's shortest bench at the corners that cross the specification's ranges, outside CI.
+# comp_offset runs once without mismatch. Two simulations at a time.
+CROSSING_CORNERS := ff_hot,ss_hot_bcs,ff_cold_wcs
+CROSSING_BENCHES := clkgen_timing sc1_ron ota1_ac ota1_loop ota2_loop integ1_step comp_offset startup
+crossings: netlist
+	signoff sim offline/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	  --out build/crossings
+
+# comparator offset and kickback on integrator 2 at typical, outside CI: without mismatch, then
+# five fixed-seed mismatch samples
+comp-in-place: netlist
+	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 0 --out build/comp_in_place/nominal
+	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j 2 --out build/comp_in_place/samples
 
 clean:
 	rm -rf build
