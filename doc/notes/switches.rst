@@ -61,9 +61,9 @@ The PMOS is made 3.3 to 3.6 times wider than the NMOS because body effect cuts t
 Switch resistance
 -----------------
 
-sc1_ron closes one group of gates at a time, sets every terminal to vsw and injects a small test current. The bench prints the larger of the two sides for each gate group. sc2 was measured with a copy of the same deck in a scratch folder.
+sc1_ron holds one copy of sc1 for each group of gates, sets every terminal to vsw and injects a test current of ±10 uA into the far side of the group under test. Each copy closes the gates of its group together with the other gates of the same phase, as in operation (the input gate with the vcm gate in phase 1, a reference gate with the virtual-ground gate in phase 2), so both plates of Cs have a DC path. The bench prints the larger of the two sides for each gate group. It runs at reltol 1e-7, because the test signal is a few millivolts on a node at 1 to 2 V. sc2 was measured with a copy of the same deck in a scratch folder.
 
-.. list-table:: sc1 on resistance in ohm (sc1_ron)
+.. list-table:: sc1 on resistance in ohm (schematic, ``signoff sim signoff/modulator.toml sc1_ron --corner`` at each corner, commit bb9f2b7)
    :header-rows: 1
 
    * - Corner
@@ -76,14 +76,14 @@ sc1_ron closes one group of gates at a time, sets every terminal to vsw and inje
      - 1.0 / 1.5 / 2.0
      - 201 / 240 / 247
      - 201 / 240 / 247
-     - 402 / 480 / 494
-     - 402 / 480 / 494
+     - 402 / 479 / 494
+     - 402 / 479 / 494
    * - ss_hot
      - 1.0 / 1.5 / 2.0
-     - 350 / 431 / 402
-     - 350 / 431 / 403
-     - 700 / 863 / 808
-     - 700 / 863 / 808
+     - 350 / 431 / 401
+     - 350 / 431 / 401
+     - 700 / 862 / 802
+     - 700 / 862 / 802
    * - ss_cold
      - 1.0 / 1.5 / 2.0
      - 195 / 302 / 328
@@ -135,3 +135,19 @@ Design failures
 
 dacsel first sizes
    The first drivers (2/6 um and 4/12 um) gave 0.3 to 0.4 ns edges on the reference gates, which costs simulation time and supply current for nothing. They were reduced to 0.8/2.4 um and 1.5/4.5 um, which gives edges near 1 ns at ss_hot.
+
+Floating top plate in sc1_ron
+   The first sc1_ron closed only the gate group under test. In the copies that test the input and
+   reference gates, the top plates of Cs were then held by open gates alone, and at ss_cold and ff_cold
+   their leakage was too small for an operating point. gmin and source stepping failed and ngspice fell
+   back to a transient operating point, which signoff reported. Each copy now closes the other gates of
+   the same phase as well, so the top plate sits at vcm or at the virtual ground and the bottom plates of
+   the vcm and virtual-ground copies at the input or a reference. The operating point now converges by
+   gmin stepping at every corner.
+
+Newton tolerance of sc1_ron
+   At the configuration's reltol of 1e-4 the two sweep points of sc1_ron were solved only to about
+   100 uV, against a test signal of 4 to 9 mV, so the resistances moved by up to 1% with the starting
+   point (ron_in_ohm at ss_hot and 2.0 V read 807.7 ohm, and 802.2 ohm with a tighter tolerance in
+   either form of the bench). The deck now sets reltol 1e-7 and vntol 1 nV. The figures at 1.0 V and at
+   the cold corners are unchanged to 0.1 ohm.
