@@ -6,7 +6,7 @@ clkgen makes the two non-overlapping phases, their delayed copies for bottom-pla
 Clock generator
 ---------------
 
-clk and rst_n each enter through a six-transistor Schmitt trigger, so slow or noisy edges give one clean transition. Phase 1 follows clk high and phase 2 follows clk low. Two cross-coupled NOR gates form the non-overlap generator. Each NOR takes the clock (or its complement) and the delayed phase of the other side, so p1 can only rise after p2d has fallen and an RC delay has passed, and p2 can only rise after p1d has fallen.
+clk and rst_n each enter through a six-transistor Schmitt trigger, so slow or noisy edges give one clean transition. In both triggers the feedback devices are 0.3/2 um, which leaves about 0.1 V of hysteresis and a flip that the simulator can follow. Phase 1 follows clk high and phase 2 follows clk low. Two cross-coupled NOR gates form the non-overlap generator. Each NOR takes the clock (or its complement) and the delayed phase of the other side, so p1 can only rise after p2d has fallen and an RC delay has passed, and p2 can only rise after p1d has fallen.
 
 Each phase drives two inverter chains. One gives p1 and p1b (p2 and p2b) directly. The other passes through an RC stage and gives p1d and p1db (p2d and p2db), so the top-plate switches open before the bottom-plate switches. The same kind of RC stage sits in each cross-coupling path and sets the gap. Every RC stage is a small inverter driving a 40 kohm rppd resistor into a MIM capacitor (about 130 fF for the lag taps, 200 fF for the gap paths).
 
@@ -44,7 +44,7 @@ Timing
 
 clkgen_timing runs clk through 50 ohm with 2 ns edges and measures after four cycles. The gap is the time from the fall of a delayed phase to the rise of the other phase, at half supply, over both phases and their complements. The lag is the time from the fall of p1 (p2) to the fall of p1d (p2d). The window (window_ns) is the time from the rise of p2d to the fall of p2, which is what integrator 1 has to settle.
 
-.. list-table:: clkgen_timing, clkgen with sc1, sc2, dacsel and outbuf loads
+.. list-table:: clkgen_timing, clkgen with sc1, sc2, dacsel and outbuf loads (schematic, ``signoff sim signoff/modulator.toml clkgen_timing``, tt and ff_cold at commit 2fca8ae, ss_hot and ss_cold at commit b620c23 with the same clkgen)
    :header-rows: 1
 
    * - Corner
@@ -61,7 +61,7 @@ clkgen_timing runs clk through 50 ohm with 2 ns edges and measures after four cy
      - 4.64
      - 0.80
      - 0.28
-     - 16.1
+     - 15.9
      - 226
    * - ff_cold
      - 5.47
@@ -69,7 +69,7 @@ clkgen_timing runs clk through 50 ohm with 2 ns edges and measures after four cy
      - 3.48
      - 0.55
      - 0.21
-     - 18.5
+     - 18.3
      - 231
    * - ss_hot
      - 9.97
@@ -83,9 +83,9 @@ clkgen_timing runs clk through 50 ohm with 2 ns edges and measures after four cy
      - 8.68
      - 5.74
      - 5.55
-     - 0.93
+     - 0.94
      - 0.35
-     - 14.0
+     - 13.8
      - 223
 
 The targets are a gap of at least 5 ns and lags of at least 3 ns at ff_cold, and at most 25 uA. At tt p1 rises 13 ns after clk and ck follows clk by 1 ns.
@@ -133,3 +133,12 @@ Delay stage below the minimum width
 
 Gap spread of the long-channel delay
    Widening that NMOS to 0.30 um with a 4 um length kept the function, but the delay of a starved inverter spread 2.8 times from ff_cold to ss_hot. A gap of 6.0 ns at ff_cold became 16.9 ns at ss_hot and left a window of 208.5 ns. Each delay is now a plain inverter driving an rppd resistor into a MIM capacitor, which spreads 1.8 times, so the gap is 5.5 ns at ff_cold and 10.0 ns at ss_hot and the window is 220 ns.
+
+Reset input stage
+   When the clk stage was weakened, the rst_n Schmitt trigger kept its full-strength feedback (M15
+   1.0/0.45 um, M18 0.5/0.45 um), the strength that had stopped whole-modulator transients at clk edges.
+   Its feedback devices are now 0.3/2 um, as in the clk stage. The rst_n stage drives none of the rows
+   of clkgen_timing, so gap, lags, window and edges are unchanged at tt and ff_cold, and the current
+   fell by at most 0.2 uA. integ1_step, whose rst_n rises, falls and rises again at full supply, ran
+   without a stop at tt (settle_ns 91.8 ns, settle_large_ns 107.8 ns), and so did startup (10 cycles, 26
+   changing decisions), both at commit 2fca8ae.
