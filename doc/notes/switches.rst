@@ -143,7 +143,9 @@ Floating top plate in sc1_ron
    back to a transient operating point, which signoff reported. Each copy now closes the other gates of
    the same phase as well, so the top plate sits at vcm or at the virtual ground and the bottom plates of
    the vcm and virtual-ground copies at the input or a reference. The operating point now converges by
-   gmin stepping at every corner.
+   gmin stepping at every corner. A ``signoff run --only spec`` of a scratch configuration that holds
+   sc1_ron alone at the four corners printed the note on the transient fallback with the first deck and
+   no such note with the deck of commit bb9f2b7.
 
 Newton tolerance of sc1_ron
    At the configuration's reltol of 1e-4 the two sweep points of sc1_ron were solved only to about
