@@ -51,11 +51,10 @@ crossings: netlist
 	signoff sim offline/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 	  --out build/crossings
 
-# comparator offset and kickback on integrator 2 at typical, outside CI: without mismatch, then
-# five fixed-seed mismatch samples
+# comparator offset and kickback on integrator 2 at typical, outside CI: one run without mismatch
+# and five fixed-seed mismatch samples
 comp-in-place: netlist
-	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 0 --out build/comp_in_place/nominal
-	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j 2 --out build/comp_in_place/samples
+	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j 2 --out build/comp_in_place
 
 clean:
 	rm -rf build
