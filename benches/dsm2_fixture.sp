@@ -2,6 +2,11 @@
 
 .include solver.inc
 
+* the log names the integ1 that was read, extracted or schematic
+.control
+shell grep -m1 -i -e "^\* integ1, extracted" -e "^\.subckt integ1 " cells.spice
+.endc
+
 * supplies, flat unless s0 < 1 (power-up from s0 times their level)
 Vavdd avdd 0 pwl(0 {s0*vdd} {tramp} {vdd})
 Vavss avss 0 0
