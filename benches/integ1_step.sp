@@ -54,6 +54,9 @@ Cibias ibias 0 1p
 Vy y_source 0 0
 Ry y_source y 50
 
+* integrators, clock generator and dacsel under the instance names of the whole-modulator fixture, so
+* the running start is the same include
+.subckt step_circuit avdd avss vinp vinn vrefp vrefn vcm ibias clk rst_n y
 xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ck avdd avss clkgen
 xbias ibias vbp vbcp vbn vbcn avdd avss bias
 xi1 vinp vinn vrefp vrefn vcm v1p v1n sum1p sum1m sum1m sum1p vbp vbcp vbn vbcn
@@ -76,20 +79,21 @@ xw_dacnb dacnb avss cparasitic c=50f
 xw_v1p v1p avss cparasitic c=20f
 xw_v1n v1n avss cparasitic c=20f
 xload_ck ck avss cparasitic c=10f
+.ends step_circuit
 
-* integrators at vcm, cmfb control near its settled level, clock in phase 2
-.ic v(v1p)=1.5 v(v1n)=1.5 v(v2p)=1.5 v(v2n)=1.5
-.ic v(sum1p)=1.5 v(sum1m)=1.5 v(xi2.sump)=1.5 v(xi2.summ)=1.5
-.ic v(xi1.xota.cmc)=0.8 v(xi2.xota.cmc)=0.9
-.ic v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd}
+xdut avdd avss vinp vinn vrefp vrefn vcm ibias clk rst_n y step_circuit
+
+* integrators running, clock in phase 2
+.include dsm2_running.sp
+.ic v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}
 
 .control
 shell grep -m1 -i -e "^\* integ1, extracted" -e "^\.subckt integ1 " cells.spice
-save v(v1p) v(v1n) v(p2)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
 tran 1n $&cs_tend 0 1n
-let vd = v(v1p) - v(v1n)
+let vd = v(xdut.v1p) - v(xdut.v1n)
 
-meas tran start_a when v(p2)=$&cs_half rise=1 from=$&cs_ta
+meas tran start_a when v(xdut.p2)=$&cs_half rise=1 from=$&cs_ta
 meas tran v0_a find vd at=$&start_a
 meas tran vf_a find vd at=$&cs_final_a
 let tol_a = 5e-4*abs(vf_a - v0_a)
@@ -98,7 +102,7 @@ meas tran last_a when err_a=$&tol_a fall=last from=$&start_a to=$&cs_final_a
 let settle_ns = (last_a - start_a)*1e9
 let step_a_v = vf_a - v0_a
 
-meas tran start_b when v(p2)=$&cs_half rise=1 from=$&cs_tbhold
+meas tran start_b when v(xdut.p2)=$&cs_half rise=1 from=$&cs_tbhold
 meas tran v0_b find vd at=$&start_b
 meas tran vf_b find vd at=$&cs_final_b
 let tol_b = 5e-4*abs(vf_b - v0_b)
