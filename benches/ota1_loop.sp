@@ -47,22 +47,15 @@ Vrstb rstb_source 0 0
 Rrstb rstb_source rstb 50
 
 xbias ibias vbp vbcp vbn vbcn avdd avss bias
-xsc vinp vinn vrefp vrefn vcm sump summ outp outn p1 p1b p1d p1db p2 p2b
-+ dacp dacpb dacn dacnb rst rstb avdd avss sc1
-xota inp inn outp outn vcm vbp vbcp vbn vbcn p1 p1b p2 p2b avdd avss ota1
+xi1 vinp vinn vrefp vrefn vcm outp outn sump summ inp inn vbp vbcp vbn vbcn
++ p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ1
 
-* differential loop broken between the summing nodes and the amplifier inputs, with a
-* voltage and a current test source on each side for the double-injection method
+* differential loop broken between the summing nodes and the amplifier input pins of integ1,
+* with a voltage and a current test source on each side for the double-injection method
 Vbreakp inp summ dc 0 ac 0
 Vbreakn inn sump dc 0 ac 0
 Ibreakp 0 inp dc 0 ac 0
 Ibreakn 0 inn dc 0 ac 0
-
-* wire loads as in integ1
-xw_sump sump avss cparasitic c=15f
-xw_summ summ avss cparasitic c=15f
-xw_outp outp avss cparasitic c=25f
-xw_outn outn avss cparasitic c=25f
 
 * integrator 2 samples v1 in phase 1, its other side held at vcm
 xsc2 outp outn vrefp vrefn vcm vcm vcm vcm vcm p1 p1b p1d p1db p2 p2b
@@ -75,7 +68,7 @@ xw_v1n outn avss cparasitic c=20f
 Lsump sump holdp 1t
 Lsumm summ holdn 1t
 Btie cm_tie 0 v=v(vbn)+0.5*(v(outp)+v(outn))-v(vcm)
-Ltie cm_tie xota.cmc 1t
+Ltie cm_tie xi1.xota.cmc 1t
 
 * the hold sources set the charge on Ci at dc, so the outputs sit at vcm plus and minus
 * the hold while the summing nodes stay at vcm
@@ -86,20 +79,34 @@ Vholdn outn holdn dc 0
 * replaced by a test current of the same gain. The low-pass that feeds the cancellation
 * is an inductor into 1 ohm, so cmc_dc equals cmc exactly at dc; with 1 Mohm and 1 F the
 * operating point of the cancelled loop landed on a false solution (ff_cold, 13 uA).
-Ecmc_buffer cmc_buffer 0 xota.cmc 0 1
+Ecmc_buffer cmc_buffer 0 xi1.xota.cmc 0 1
 Lcmc_dc cmc_buffer cmc_dc 1meg
 Rcmc_dc cmc_dc 0 1
-Gcancelp avss xota.foldp xota.cmc cmc_dc 0
-Gcanceln avss xota.foldn xota.cmc cmc_dc 0
+Gcancelp avss xi1.xota.foldp xi1.xota.cmc cmc_dc 0
+Gcanceln avss xi1.xota.foldn xi1.xota.cmc cmc_dc 0
 Vtest vtest 0 dc 0 ac 0
-Gtestp xota.foldp avss vtest 0 0
-Gtestn xota.foldn avss vtest 0 0
+Gtestp xi1.xota.foldp avss vtest 0 0
+Gtestn xi1.xota.foldn avss vtest 0 0
+
+* the extracted cell has no single cmfb device to read gm from, so gm comes from a 1 Hz run
+* with cmc driven by a test current and each fold node held at ac ground by a conductance
+* that carries no dc current (the same low-pass as above)
+Idrive 0 xi1.xota.cmc dc 0 ac 0
+Efoldp_buffer foldp_buffer 0 xi1.xota.foldp 0 1
+Lfoldp_dc foldp_buffer foldp_dc 1meg
+Rfoldp_dc foldp_dc 0 1
+Gshortp xi1.xota.foldp 0 xi1.xota.foldp foldp_dc 0
+Efoldn_buffer foldn_buffer 0 xi1.xota.foldn 0 1
+Lfoldn_dc foldn_buffer foldn_dc 1meg
+Rfoldn_dc foldn_dc 0 1
+Gshortn xi1.xota.foldn 0 xi1.xota.foldn foldn_dc 0
 
 .include loop_gain.inc
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(inp)=1.5 v(inn)=1.5 v(sump)=1.5 v(summ)=1.5
-+ v(xota.tail)=2.3 v(xota.foldp)=0.35 v(xota.foldn)=0.35 v(xota.srcp)=2.7 v(xota.srcn)=2.7
-+ v(xota.cmc)=0.8 v(xota.reftp)=0.8 v(xota.reftn)=0.8 v(xota.refbp)=1.5 v(xota.refbn)=1.5
++ v(xi1.xota.tail)=2.3 v(xi1.xota.foldp)=0.35 v(xi1.xota.foldn)=0.35 v(xi1.xota.srcp)=2.7
++ v(xi1.xota.srcn)=2.7 v(xi1.xota.cmc)=0.8 v(xi1.xota.reftp)=0.8 v(xi1.xota.reftn)=0.8
++ v(xi1.xota.refbp)=1.5 v(xi1.xota.refbn)=1.5
 
 * with the sparse solver the operating point of the frozen phase 1 fails at ss_cold
 .options klu
@@ -165,7 +172,7 @@ foreach hold 0 0.8 -0.8
     let level = hi*(1-on_rst)
     alter vrstb dc = $&level
 
-    * operating point and cmfb device gm
+    * operating point
     alter gcancelp gain = 0
     alter gcanceln gain = 0
     alter gtestp gain = 0
@@ -181,9 +188,22 @@ foreach hold 0 0.8 -0.8
     if hold_err > $worst_hold
       set worst_hold = $&hold_err
     end
-    set gm_p = $&@n.xota.xm12.nsg13_hv_nmos[gm]
-    set gm_n = $&@n.xota.xm13.nsg13_hv_nmos[gm]
-    echo "hold $hold V, phase $phase: out cm error $&cm_err mV, hold error $&hold_err mV, cmfb gm $gm_p $gm_n"
+    set cm_err = $&cm_err
+    set hold_err = $&hold_err
+
+    * cmfb device gm
+    alter @idrive[acmag] = 1e-12
+    alter gshortp gain = 1e3
+    alter gshortn gain = 1e3
+    ac lin 1 1 1
+    let gm_p = -real(1e3*v(xi1.xota.foldp)/v(xi1.xota.cmc))
+    let gm_n = -real(1e3*v(xi1.xota.foldn)/v(xi1.xota.cmc))
+    set gm_p = $&gm_p
+    set gm_n = $&gm_n
+    alter @idrive[acmag] = 0
+    alter gshortp gain = 0
+    alter gshortn gain = 0
+    echo "hold $hold V, phase $phase: out cm error $cm_err mV, hold error $hold_err mV, cmfb gm $gm_p $gm_n"
 
     * differential loop, voltage test then current test
     alter @vbreakp[acmag] = 0.5
@@ -221,7 +241,7 @@ foreach hold 0 0.8 -0.8
     alter gtestp gain = $gm_p
     alter gtestn gain = $gm_n
     ac dec 20 1 10g
-    let loop = cm_loop(v(xota.cmc), v(vtest))
+    let loop = cm_loop(v(xi1.xota.cmc), v(vtest))
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
     meas ac fc_cm when loop_db=0 fall=1
