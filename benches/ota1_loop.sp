@@ -88,18 +88,11 @@ Vtest vtest 0 dc 0 ac 0
 Gtestp xi1.xota.foldp avss vtest 0 0
 Gtestn xi1.xota.foldn avss vtest 0 0
 
-* the extracted cell has no single cmfb device to read gm from, so gm comes from a 1 Hz run
-* with cmc driven by a test current and each fold node held at ac ground by a conductance
-* that carries no dc current (the same low-pass as above)
+* the extracted cell has no single cmfb device to read gm from, so gm comes from a 1 Hz run with
+* cmc driven by a test current and each fold node held at ac ground by 1 F
 Idrive 0 xi1.xota.cmc dc 0 ac 0
-Efoldp_buffer foldp_buffer 0 xi1.xota.foldp 0 1
-Lfoldp_dc foldp_buffer foldp_dc 1meg
-Rfoldp_dc foldp_dc 0 1
-Gshortp xi1.xota.foldp 0 xi1.xota.foldp foldp_dc 0
-Efoldn_buffer foldn_buffer 0 xi1.xota.foldn 0 1
-Lfoldn_dc foldn_buffer foldn_dc 1meg
-Rfoldn_dc foldn_dc 0 1
-Gshortn xi1.xota.foldn 0 xi1.xota.foldn foldn_dc 0
+Cshortp xi1.xota.foldp 0 1e-21
+Cshortn xi1.xota.foldn 0 1e-21
 
 .include loop_gain.inc
 
@@ -191,18 +184,18 @@ foreach hold 0 0.8 -0.8
     set cm_err = $&cm_err
     set hold_err = $&hold_err
 
-    * cmfb device gm
+    * cmfb device gm: the fold node takes j 2 pi C v(fold) = -gm v(cmc)
     alter @idrive[acmag] = 1e-12
-    alter gshortp gain = 1e3
-    alter gshortn gain = 1e3
+    alter cshortp = 1
+    alter cshortn = 1
     ac lin 1 1 1
-    let gm_p = -real(1e3*v(xi1.xota.foldp)/v(xi1.xota.cmc))
-    let gm_n = -real(1e3*v(xi1.xota.foldn)/v(xi1.xota.cmc))
+    let gm_p = 2*pi*imag(v(xi1.xota.foldp)/v(xi1.xota.cmc))
+    let gm_n = 2*pi*imag(v(xi1.xota.foldn)/v(xi1.xota.cmc))
     set gm_p = $&gm_p
     set gm_n = $&gm_n
     alter @idrive[acmag] = 0
-    alter gshortp gain = 0
-    alter gshortn gain = 0
+    alter cshortp = 1e-21
+    alter cshortn = 1e-21
     echo "hold $hold V, phase $phase: out cm error $cm_err mV, hold error $hold_err mV, cmfb gm $gm_p $gm_n"
 
     * differential loop, voltage test then current test

@@ -52,16 +52,9 @@ Vtest in2 sumb_m dc 0 ac 0
 .nodeset v(outb_p)=1.5 v(outb_n)=1.5 v(sumb_p)=1.5 v(sumb_m)=1.5 v(xotb.cmc)=0.8
 
 * the extracted ota1 has no single input device to read gm from, so gm comes from a 1 Hz run
-* with each fold node held at ac ground by a conductance that carries no dc current (an
-* inductor into 1 ohm, so fold_dc equals the fold node exactly at dc)
-Efoldp_buffer foldp_buffer 0 xota.foldp 0 1
-Lfoldp_dc foldp_buffer foldp_dc 1meg
-Rfoldp_dc foldp_dc 0 1
-Gshortp xota.foldp 0 xota.foldp foldp_dc 0
-Efoldn_buffer foldn_buffer 0 xota.foldn 0 1
-Lfoldn_dc foldn_buffer foldn_dc 1meg
-Rfoldn_dc foldn_dc 0 1
-Gshortn xota.foldn 0 xota.foldn foldn_dc 0
+* with each fold node held at ac ground by 1 F
+Cshortp xota.foldp 0 1e-21
+Cshortn xota.foldn 0 1e-21
 
 * circuit temperature, for kT
 Btemp temp_node 0 v=temper
@@ -77,15 +70,16 @@ let tkelvin = v(temp_node)+273.15
 print out_cm_err_mv tkelvin
 set tkelvin = $&tkelvin
 
-* input device gm: inp drives foldn, and the input pair shares its source and well at tail
-alter gshortp gain = 1e3
-alter gshortn gain = 1e3
+* input device gm: inp drives foldn, and the pair shares its source and well at tail, so the
+* fold node takes j 2 pi C v(foldn) = gm (v(tail) - v(inp))
+alter cshortp = 1
+alter cshortn = 1
 ac lin 1 1 1
-let gm_in = real(1e3*v(xota.foldn)/(v(xota.tail)-v(in1)))
+let gm_in = 2*pi*imag(v(xota.foldn)/(v(in1)-v(xota.tail)))
 print gm_in
 set gm_in = $&gm_in
-alter gshortp gain = 0
-alter gshortn gain = 0
+alter cshortp = 1e-21
+alter cshortn = 1e-21
 
 * closed-loop bandwidth of the phase-2 loop; the noise bandwidth is pi/2 times the -3 dB
 * frequency, because the summing nodes follow the input source through the gate capacitance
