@@ -123,10 +123,21 @@ separate pins so that a bench can break the loop between sc1 and ota1 on the dra
 Netlists
 --------
 
-The schematic that the benches of signoff/modulator.toml simulate, spice/integ1.spice, keeps the
-estimated wire loads. LVS reads build/lvs/ (``make lvs-netlist``): sc1 and ota1 netlisted by xschem with
-``lvs_ignore`` set, which drops their wire-load capacitors, and integ1 without its xw\_ loads. The
-drawn cell carries its own wiring capacitance once extracted.
+integ1 and ota1 are listed with their layout in signoff/modulator.toml as well as in
+signoff/integ1.toml, so every bench of the modulator simulates the extracted netlists. The benches that
+hold integ1 (integ1_step, ota1_loop, startup, power and modulator_dc) get the flat extracted integ1, and
+those that hold ota1 alone (ota1_ac, ota1_noise, ota1_offset) get ota1 extracted from its own subcell of
+the same GDS (270 devices). LVS reads build/lvs/ (``make lvs-netlist``): sc1 and ota1 netlisted by xschem
+with ``lvs_ignore`` set, which drops their wire-load capacitors, and integ1 without its xw\_ loads. The
+drawn cell carries its own wiring capacitance once extracted. spice/integ1.spice keeps the estimated
+wire loads for reference, and no deck includes it.
+
+signoff renames an inner node such as ``xi1.xota.cmc`` only where the instance of integ1 stands in the
+deck itself. The running start of the whole-modulator benches reaches integ1 one level lower, through
+dsm2, so it names the node as extracted (``xdut.xi1.xota_cmc``). integ1_step holds its circuit in a
+subcircuit under the same instance names as the fixture (xdut, xi1, xi2) and includes the same running
+start. Each whole-modulator run and integ1_step print the first line of the integ1 that they read into
+their ngspice log, which is ``* integ1, extracted by Magic`` for the drawn cell.
 
 Results
 -------
@@ -159,9 +170,232 @@ The row integ1_settle itself fails in that run, because signoff holds a row on a
 its bench also contains cells that have no layout (clkgen, bias, sc2, ota2, dacsel). The item
 integ1_settle/schematic passes at every corner. The row is listed in the open items.
 
-Extracted on its own, with a [[cell]] entry that names the same GDS, ota1 gets a netlist of its own
-(build/extracted/ota1.spice, 270 devices), and integ1 stays one flat netlist that contains ota1's
-devices. That run used a copy of the configuration and is not part of the project.
+Modulator benches on the extracted cell
+---------------------------------------
+
+Every figure in this section comes from the extracted netlists of integ1 and ota1 (capacitance only),
+with every other cell from its schematic. The runs are ``signoff sim signoff/modulator.toml BENCH
+--corner C -j 1`` at the commit named. Only tt was run for the whole-modulator benches, and tt, ss_hot
+and ff_cold for ota1_ac and ota1_loop.
+
+.. list-table:: Extracted figures at tt
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - 7 uA
+     - 10 uA
+     - 13 uA
+     - run
+   * - integ1_step
+     - settle_ns, settle_large_ns
+     - 116.5, 140.6
+     - 93.3, 109.4
+     - 80.2, 92.1
+     - commit 53ba487, 10 uA again at 20771ed
+   * - ota1_ac
+     - gain_min_db
+     - 71.55
+     - 71.36
+     - 70.83
+     - commit 6e4cca4
+   * - ota1_ac
+     - out_cm_err_mv
+     - 8.84
+     - 9.39
+     - 9.85
+     - commit 6e4cca4
+   * - ota1_loop
+     - dm_pm_deg, dm_pm_p1_deg, dm_pm_rst_deg
+     - 92.51, 82.60, 80.41
+     - 93.90, 82.81, 80.57
+     - 95.13, 83.05, 80.83
+     - commit 1a50846
+   * - ota1_loop
+     - cm_pm_deg, cm_pm_p1_deg, cm_pm_rst_deg
+     - 91.96, 94.55, 94.52
+     - 92.63, 95.12, 95.06
+     - 93.24, 95.67, 95.57
+     - commit 1a50846
+   * - ota1_loop
+     - dm_pm_swing_deg, dm_pm_p1_swing_deg
+     - 92.51, 82.41
+     - 93.90, 82.59
+     - 95.12, 82.81
+     - commit 1a50846
+   * - ota1_loop
+     - cm_pm_swing_deg, cm_pm_p1_swing_deg
+     - 91.94, 94.47
+     - 92.61, 95.03
+     - 93.22, 95.57
+     - commit 1a50846
+   * - ota1_loop
+     - out_cm_err_mv, hold_err_mv
+     - 8.83, 0.34
+     - 9.38, 0.33
+     - 9.84, 0.33
+     - commit 1a50846
+   * - ota1_noise
+     - noise_snr_db, thermal_ratio
+     -
+     - 88.01, 4.94
+     -
+     - commit 1a50846
+   * - startup
+     - settle_cycles, toggles
+     -
+     - 9, 21
+     -
+     - commit ff442e0
+   * - power
+     - avdd_mw
+     -
+     - 1.136
+     -
+     - commit 1a50846
+Against the schematic, the extracted cell costs about 1 degree of differential margin in phase 2 at tt
+(94.89 degrees on the schematic) and 1.2 degrees of common-mode margin (93.84). The gain of ota1 is that
+of the schematic within 0.03 dB, since capacitance does not change it. The white noise density of
+ota1_noise falls from 13.47 to 13.16 nV/rtHz, which lowers thermal_ratio from 5.17 to 4.94. The
+schematic figures come from ``signoff sim ota1_loop`` and ``ota1_noise`` with ``--schematic`` at tt and
+10 uA, on a copy of commit 1a50846 that also prints the gm of the devices by name. There the gm that the
+benches measure at 1 Hz equals the device's own (441.006 against 441.005 uS for each ``cmc`` device,
+629.9 against 630.4 uS for an input device).
+
+.. list-table:: ota1_ac and ota1_loop, extracted, at ss_hot and ff_cold (commit 1a50846)
+   :header-rows: 1
+
+   * - figure
+     - ss_hot 7 uA
+     - ss_hot 10 uA
+     - ss_hot 13 uA
+     - ff_cold 7 uA
+     - ff_cold 10 uA
+     - ff_cold 13 uA
+   * - gain_min_db
+     - 70.94
+     - 69.94
+     - 67.74
+     - 71.48
+     - 71.44
+     - 71.29
+   * - ota1_ac out_cm_err_mv
+     - 10.22
+     - 10.96
+     - 11.61
+     - 7.98
+     - 8.38
+     - 8.70
+   * - dm_pm_deg
+     - 95.57
+     - 97.64
+     - 99.44
+     - 90.21
+     - 91.17
+     - 92.04
+   * - dm_pm_p1_deg
+     - 85.50
+     - 85.98
+     - 86.35
+     - 80.06
+     - 80.06
+     - 80.17
+   * - dm_pm_rst_deg
+     - 83.55
+     - 84.14
+     - 84.64
+     - 77.80
+     - 77.64
+     - 77.65
+   * - cm_pm_deg
+     - 93.53
+     - 94.58
+     - 95.49
+     - 90.94
+     - 91.37
+     - 91.76
+   * - cm_pm_p1_deg
+     - 96.55
+     - 97.62
+     - 98.57
+     - 93.55
+     - 93.81
+     - 94.11
+   * - cm_pm_rst_deg
+     - 96.42
+     - 97.43
+     - 98.33
+     - 93.58
+     - 93.83
+     - 94.10
+   * - dm_pm_swing_deg
+     - 95.53
+     - 97.58
+     - 99.35
+     - 90.20
+     - 91.16
+     - 92.03
+   * - dm_pm_p1_swing_deg
+     - 84.76
+     - 85.17
+     - 85.51
+     - 79.90
+     - 79.89
+     - 79.99
+   * - cm_pm_swing_deg
+     - 93.57
+     - 94.64
+     - 95.59
+     - 90.93
+     - 91.36
+     - 91.76
+   * - cm_pm_p1_swing_deg
+     - 95.86
+     - 96.80
+     - 97.69
+     - 93.52
+     - 93.79
+     - 94.06
+   * - ota1_loop out_cm_err_mv
+     - 10.21
+     - 10.95
+     - 11.60
+     - 7.98
+     - 8.37
+     - 8.69
+   * - hold_err_mv
+     - 0.34
+     - 0.34
+     - 0.35
+     - 0.34
+     - 0.33
+     - 0.33
+
+The least margins are those of ff_cold, as on the schematic: 77.6 degrees differential in reset against
+78.0 on the schematic (ota1_loop at ff_cold, commit bb828bb), and every figure is inside its row. The
+runs are ``signoff sim ota1_ac`` and ``signoff sim ota1_loop`` with ``--corner ss_hot`` and
+``--corner ff_cold``.
+
+Time
+^^^^
+
+A timed run of 16 cycles on the extracted integ1 (``make time-run``, one thread, no other simulation of
+this work running, commit 20771ed) took 10.76 s a clock cycle at tt and 10.89 s at ss_cold, which projects
+52.2 and 52.8 minutes for the 291 cycles of a modulator_dc run. Earlier timed runs of the schematic took
+5.9 and 8.1 s a cycle.
+The bench ``minutes`` are twice the projection at ss_cold: 106 for modulator_dc, 25 for startup (68
+cycles) and 18 for power (48 cycles).
+
+Planted fault
+^^^^^^^^^^^^^
+
+The fault ota1_cascode_bias puts the gates of the NMOS cascodes on ``vbn`` in xschem/ota1.sch and in the
+layout script alike. Applied to a copy of the project at commit 6e4cca4 and built with its build line,
+LVS of ota1 and of integ1 still matches uniquely (``signoff extract signoff/modulator.toml ota1 integ1``),
+and ota1_ac on the extracted ota1 gives 40.8 dB of gain_min_db and 112 mV of out_cm_err_mv at ss_hot and
+10 uA (``signoff sim ota1_ac --corner ss_hot --at ibias=10u`` in that copy), so ota1_gain fails as it
+must. ``signoff run signoff/modulator.toml --only faults`` was not run.
+
 
 Design failures
 ---------------

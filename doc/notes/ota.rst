@@ -105,6 +105,11 @@ broken between the summing nodes and the amplifier inputs, and the loop gain com
 current injection (the double-injection method), because the input pair's gate capacitance is too large
 for a plain voltage injection. The common-mode loop is broken at the gates of the two devices on ``cmc``:
 their gm is cancelled in ac by controlled sources, and test sources of the same gain drive the fold nodes.
+ota1_loop holds the drawn integ1, whose extracted netlist has no single device on ``cmc``, so that gm is
+measured in a 1 Hz analysis before each loop: a test current drives ``cmc``, each fold node is held at ac
+ground by 1 F, and gm is the current into that capacitor over the voltage on ``cmc``. The capacitor is
+altered to 1e-21 F for every other analysis. The differential break of ota1_loop lies between the summing-node pins (sump, summ) and
+the amplifier input pins (inn, inp) of integ1, which the level above joins.
 Phase margin is 180 degrees plus the phase of the loop gain where its magnitude falls through 0 dB. The
 loop-gain formulas sit in one control include, ``benches/loop_gain.inc``. The unit tests
 (tests/test_loop_gain.py) run the same include and the same measure on two loops of ideal elements with
@@ -154,7 +159,8 @@ against three powers referred to the input in band:
    * - OTA1 flicker noise
      - in-band integral squared, less the white density squared times the band
 
-``thermal_ratio`` divides the white density squared by 4kT(2/3)/gm of the two input devices, and shows
+``thermal_ratio`` divides the white density squared by 4kT(2/3)/gm of the two input devices (gm measured
+as in ota1_loop, from the current that the input pair drives into its 1 F fold-node short at 1 Hz), and shows
 that the kit's devices make noise in .noise. A folded cascode adds the folding and PMOS sources, which
 gives about 5. ``out_cm_err_mv`` guards the operating point as in the other ac benches.
 
@@ -162,7 +168,8 @@ Results
 -------
 
 All figures are from the schematic netlists, simulated with ``signoff sim`` and the bench at its commit.
-Nothing is extracted. The ibias runs are ``--at ibias=7u,10u,13u``.
+Nothing is extracted. The benches now simulate the extracted ota1 and integ1, and their figures are in
+Layout of integrator 1, section Modulator benches on the extracted cell. The ibias runs are ``--at ibias=7u,10u,13u``.
 
 .. list-table:: ota1_ac gain_min_db in dB (signoff sim ota1_ac, every corner, commit bb828bb)
    :header-rows: 1
@@ -385,6 +392,13 @@ bb828bb), against 3.24 mV for the first cut.
 
 Design failures
 ---------------
+
+Device gm on the extracted cell. The loop and noise benches read the gm of the ``cmc`` devices and of the
+input pair by device name, which the extracted netlists renumber and split into fingers. A 1 Hz analysis
+now measures it (see Testbenches). The first version held the fold nodes at ac ground by a 1 kS
+conductance fed back from the node's own dc value through an inductor. That left the dc solution alone in
+principle, but the ac operating point of ota1_loop on the schematic then failed to converge at tt. A 1 F
+capacitor, which has no dc part, replaced it.
 
 Gain at ss_hot. The first cut gave 56.3 dB at a 1.6 V differential output at ss_hot. At 2.3 V out the
 PMOS cascode had 0.16 V across it, because the PMOS sources (0.5 um long) took 0.56 V. The ``vbcp`` diode
