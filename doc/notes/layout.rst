@@ -253,6 +253,7 @@ and ff_cold for ota1_ac and ota1_loop.
      - 1.136
      -
      - commit 1a50846
+
 Against the schematic, the extracted cell costs about 1 degree of differential margin in phase 2 at tt
 (94.89 degrees on the schematic) and 1.2 degrees of common-mode margin (93.84). The gain of ota1 is that
 of the schematic within 0.03 dB, since capacitance does not change it. The white noise density of
