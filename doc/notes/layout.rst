@@ -169,6 +169,9 @@ dacsel from their schematics.
 The row integ1_settle itself fails in that run, because signoff holds a row on a drawn cell open while
 its bench also contains cells that have no layout (clkgen, bias, sc2, ota2, dacsel). The item
 integ1_settle/schematic passes at every corner. The row is listed in the open items.
+After integ1_step took the shared running start, ``signoff run -j 1 signoff/integ1.toml`` at commit
+a9c4e14 gave the same settling times at every corner and again ended in SIGNOFF OPEN, with the planted
+fault caught.
 
 Modulator benches on the extracted cell
 ---------------------------------------
@@ -253,6 +256,12 @@ and ff_cold for ota1_ac and ota1_loop.
      - 1.136
      -
      - commit 1a50846
+   * - modulator_dc, vin 0.05 V
+     - err_pct_fs, seconds_per_cycle
+     -
+     - 0.0145, 10.21
+     -
+     - commit 06a8a60
 
 Against the schematic, the extracted cell costs about 1 degree of differential margin in phase 2 at tt
 (94.89 degrees on the schematic) and 1.2 degrees of common-mode margin (93.84). The gain of ota1 is that
