@@ -261,7 +261,7 @@ and ff_cold for ota1_ac and ota1_loop.
      -
      - 0.0145, 10.21
      -
-     - commit 06a8a60
+     - commit 20771ed
 
 Against the schematic, the extracted cell costs about 1 degree of differential margin in phase 2 at tt
 (94.89 degrees on the schematic) and 1.2 degrees of common-mode margin (93.84). The gain of ota1 is that
