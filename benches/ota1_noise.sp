@@ -51,6 +51,11 @@ Vtest in2 sumb_m dc 0 ac 0
 
 .nodeset v(outb_p)=1.5 v(outb_n)=1.5 v(sumb_p)=1.5 v(sumb_m)=1.5 v(xotb.cmc)=0.8
 
+* the extracted ota1 has no single input device to read gm from, so gm comes from a 1 Hz run
+* with each fold node held at ac ground by 1 F
+Cshortp xota.foldp 0 1e-21
+Cshortn xota.foldn 0 1e-21
+
 * circuit temperature, for kT
 Btemp temp_node 0 v=temper
 
@@ -62,10 +67,19 @@ Btemp temp_node 0 v=temper
 op
 let out_cm_err_mv = 1000*abs(0.5*(v(outp)+v(outn))-v(vcm))
 let tkelvin = v(temp_node)+273.15
-let gm_in = @n.xota.xm2.nsg13_hv_pmos[gm]
-print out_cm_err_mv tkelvin gm_in
+print out_cm_err_mv tkelvin
 set tkelvin = $&tkelvin
+
+* input device gm: inp drives foldn, and the pair shares its source and well at tail, so the
+* fold node takes j 2 pi C v(foldn) = gm (v(tail) - v(inp))
+alter cshortp = 1
+alter cshortn = 1
+ac lin 1 1 1
+let gm_in = 2*pi*imag(v(xota.foldn)/(v(in1)-v(xota.tail)))
+print gm_in
 set gm_in = $&gm_in
+alter cshortp = 1e-21
+alter cshortn = 1e-21
 
 * closed-loop bandwidth of the phase-2 loop; the noise bandwidth is pi/2 times the -3 dB
 * frequency, because the summing nodes follow the input source through the gate capacitance
