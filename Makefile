@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist lvs-netlist layout png test unit signoff run time-run crossings comp-in-place clean
+.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place clean
 
 all: netlist
 
@@ -41,6 +41,17 @@ build/layout/integ1.gds: layout/integ1.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
 	@test -s $@
 
+# Magic extracts every finger as a device of its own, which doubles the time of a whole-modulator
+# run, so the simulated netlists have each set of parallel fingers merged back into one device
+EXTRACTED := build/extracted/integ1_merged.spice build/extracted/ota1_merged.spice
+extracted: $(EXTRACTED)
+
+build/extracted/integ1.spice build/extracted/ota1.spice &: build/layout/integ1.gds $(LVS_NETLISTS)
+	signoff extract signoff/modulator.toml integ1 ota1 -D integ1_netlist= -D ota1_netlist=
+
+build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
 png: doc/integ1_layout.png
 
 doc/integ1_layout.png: build/layout/integ1.gds scripts/layout_png.py
@@ -49,7 +60,7 @@ doc/integ1_layout.png: build/layout/integ1.gds scripts/layout_png.py
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
-signoff: netlist layout
+signoff: netlist layout extracted
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@mkdir -p build/logs; pids=""; \
 	for config in signoff/*.toml; do \
@@ -68,25 +79,25 @@ test: unit signoff
 
 # whole modulator at typical on one DC input. The row model_agree of the same bench has no model
 # yet, so signoff exits with an error after printing the figures, and make ignores it here.
-run: netlist
+run: netlist layout extracted
 	-signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
 
 # 16 cycles of the whole modulator, timed, for the estimate of CI time
 CORNER ?= tt
-time-run: netlist
+time-run: netlist layout extracted
 	signoff sim offline/timing.toml time_run --corner $(CORNER) --at vin=$(VIN) --out build/time-run/$(CORNER)
 
 # each block's shortest bench at the corners that cross the specification's ranges, outside CI.
 # comp_offset runs once without mismatch. Two simulations at a time.
 CROSSING_CORNERS := ff_hot,ss_hot_bcs,ff_cold_wcs
 CROSSING_BENCHES := clkgen_timing sc1_ron ota1_ac ota1_loop ota2_loop integ1_step comp_offset startup
-crossings: netlist
+crossings: netlist layout extracted
 	signoff sim offline/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
 	  --out build/crossings
 
 # comparator offset and kickback on integrator 2 at typical, outside CI: one run without mismatch
 # and five fixed-seed mismatch samples
-comp-in-place: netlist
+comp-in-place: netlist layout extracted
 	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j 2 --out build/comp_in_place
 
 clean:
