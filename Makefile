@@ -88,17 +88,18 @@ time-run: netlist layout extracted
 	signoff sim offline/timing.toml time_run --corner $(CORNER) --at vin=$(VIN) --out build/time-run/$(CORNER)
 
 # each block's shortest bench at the corners that cross the specification's ranges, outside CI.
-# comp_offset runs once without mismatch. Two simulations at a time.
+# comp_offset runs once without mismatch. JOBS simulations at a time.
+JOBS ?= 2
 CROSSING_CORNERS := ff_hot,ss_hot_bcs,ff_cold_wcs
 CROSSING_BENCHES := clkgen_timing sc1_ron ota1_ac ota1_loop ota2_loop integ1_step comp_offset startup
 crossings: netlist layout extracted
-	signoff sim offline/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 \
+	signoff sim offline/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/crossings
 
 # comparator offset and kickback on integrator 2 at typical, outside CI: one run without mismatch
 # and five fixed-seed mismatch samples
 comp-in-place: netlist layout extracted
-	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j 2 --out build/comp_in_place
+	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j $(JOBS) --out build/comp_in_place
 
 clean:
 	rm -rf build
