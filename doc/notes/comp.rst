@@ -80,3 +80,61 @@ Design failures
 The first cut fed sb and rb straight into a NAND SR latch and had a tail of 4 um by 0.45 um. Without mismatch it showed 12 mV of offset. The fast common-mode fall took both outputs down to 1.4 V, under the NAND threshold, before the latch NMOS (2 um by 1 um) had regenerated, so the NAND latch made part of the decision. The tail was cut to 1 um by 1 um and the latch pairs were made 4 um by 0.6 um.
 
 The second cut still showed 15 mV. The input device of each NAND sat at the top of its stack, and in the NAND that was off its source floated, so sb and rb saw different gate capacitance depending on the last decision. This is hysteresis, and a slow ramp reads it as offset. With the input devices moved to the bottom of the stacks, an upward and a downward ramp still tripped at -0.9 mV and +0.9 mV, because the PMOS of one NAND was in triode and the other in saturation during the dip. The fix is the pair of identical inverters between the StrongARM and the latch, whose input load does not depend on the latch state. The two ramp directions then trip on the same 0.2 mV sample.
+
+Offset and kickback on integrator 2
+-----------------------------------
+
+comp_in_place (run by ``make comp-in-place``, outside CI) places the comparator on the outputs of integrator 2 (sc2 and ota2 with bias, clkgen and dacsel). v1 comes from ideal sources through 100 ohm, and both references sit at vcm, so each decision switches dacsel and the reference gates but adds no charge. After reset, two cycles bring v2 to about -15 mV. A coarse run then steps v2 by 2 mV a cycle, and a fine run by 0.2 mV a cycle from 1 mV under the last coarse 0. The offset is the midpoint between the input at the comparator pins 2 ns before p1 reaches half supply in the last cycle that gives 0 and in the first that gives 1. A third run of the same mismatch sample disconnects the comparator from integrator 2 (1 Tohm) and drives it through 1 kohm from ideal sources, as comp_offset does, with a 0.2 mV step around the offset in place. The kickback is the largest deviation of the v2 common mode and of v2p - v2n from 2 ns before p1 rises until 2 ns before p1 falls, and the residue is the deviation at that end of phase 1, both worst over the ramp cycles and over four cycles at +1.6 V (y = 1) and -1.6 V (y = 0).
+
+.. list-table:: comp_in_place, tt, schematic, ``make comp-in-place`` at commit 13cc865 (offsets in mV, resolution ±0.1 mV)
+   :header-rows: 1
+
+   * - Run
+     - Offset in place
+     - Offset on 1 kohm sources
+   * - no mismatch
+     - 0.10
+     - 0.00
+   * - sample 1
+     - -0.57
+     - -0.27
+   * - sample 2
+     - -2.40
+     - -2.30
+   * - sample 4
+     - 2.19
+     - 2.30
+   * - sample 5
+     - 3.45
+     - 3.56
+   * - sample 3
+     - not found
+     - not found
+
+In place the offset lies within 0.3 mV of the offset on ideal sources, one to two steps of the fine ramp. Sample 3 tripped outside the ±15 mV of the coarse ramp, so the run gave no value; its offset is more than 5 sigma of comp_offset's 2.81 mV from the mean and has not been rerun.
+
+.. list-table:: Kickback on v2 (same run, worst over the no-mismatch run and samples 1, 2, 4 and 5)
+   :header-rows: 1
+
+   * - Case
+     - Common mode, peak (mV)
+     - Common mode, end of phase 1 (mV)
+     - Differential, peak (mV)
+     - Differential, end of phase 1 (mV)
+   * - v2 within ±15 mV
+     - 146
+     - 0.96
+     - 16.0
+     - 0.0004
+   * - v2 at ±1.6 V
+     - 178
+     - 0.72
+     - 127
+     - 0.063
+   * - integrator 2 alone, no comparator (no-mismatch run)
+     - 27.6
+     - 0.54
+     - 0.0002
+     - 0.00004
+
+The decision pulls the v2 common mode down by about 145 mV, most of the 225 mV seen in the whole modulator. ota2 brings it back within 1 mV and the difference within 0.1 mV before phase 1 ends, so integrator 2 starts its phase 2 from a settled output.
