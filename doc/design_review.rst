@@ -102,13 +102,43 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - moderate
      - The loop benches also hold the outputs at vcm plus and minus 0.8 V in phase 2 and phase 1. Their loop-gain arithmetic sits in one include that unit tests check on known two-pole loops.
      - ota1_loop and ota2_loop (rows ending in _swing, ota1_loop_hold, ota2_loop_hold), tests/test_loop_gain.py
+   * - T3
+     - comp_offset drives the comparator from ideal 1 kohm sources, while in the loop it sits on OTA2's outputs, which its decision kicks by up to 225 mV of common mode.
+     - moderate
+     - The offset and the kickback were measured once with integrator 2 as the source. In place the offset stays within 0.3 mV of the same sample's offset on ideal sources, and the kickback has settled to under 1 mV of common mode by the end of phase 1. One of five mismatch samples tripped outside the coarse ramp and gave no figure.
+     - benches/comp_in_place.sp (make comp-in-place, outside CI), doc/notes/comp.rst
+   * - T4
+     - The rst_n Schmitt trigger of clkgen kept the full-strength feedback that had stopped whole-modulator transients at clk edges.
+     - moderate
+     - Its feedback devices are now 0.3/2 um, as in the clk stage.
+     - integ1_step and startup, whose rst_n edges run without a stop at every corner
+   * - T6
+     - Whole-modulator runs at plus and minus 0.9 V clip integrator 2 near the rails, which the model must follow.
+     - note
+     - None for the circuit. The model takes its swing limits from the block runs.
+     - model_agree and the datasheet's usable input range, which come with the model (pending)
    * - U1
      - Once integ1 is a listed cell, a deck that still includes spice/integ1.spice holds two definitions, and an ``.ic`` on an inner node of the hand-written hierarchy names no node of the flat extracted netlist.
      - serious
      - No deck includes spice/integ1.spice. integ1 is a listed cell in both configurations, and its inner nodes cmc, foldp and foldn are labelled in the top cell under their extracted names. integ1_step prints the first line of the integ1 it holds.
-     - integ1_step in signoff/integ1.toml (extracted) and signoff/modulator.toml (schematic), the 16-cycle modulator_dc run
+     - the logs of integ1_step, startup, power and modulator_dc, which name the integ1 they read ("extracted by the project")
    * - U3
      - ota1_loop breaks the loop between sc1 and ota1, which are one flat cell once extracted.
      - serious
      - integ1 has pins of its own for the OTA inputs (inp, inn) beside the summing nodes (sump, summ), joined one level up, in the schematic and the layout alike.
-     - LVS of integ1 (29 ports); ota1_loop on the drawn cell is still open
+     - LVS of integ1 (29 ports); ota1_loop on the extracted integ1, broken between those pins
+   * - U2
+     - The planted cascode-bias fault changed only the schematic of ota1, so an unpatched layout would keep the gain once ota1_ac simulates the extracted ota1.
+     - serious
+     - The patch changes xschem/ota1.sch and layout/integ1.tcl alike, and its build remakes the layout and the extracted netlists.
+     - the fault run of signoff/modulator.toml (spec:ota1_gain on the extracted ota1)
+   * - U4
+     - Configurations run one after another and extracted runs are slower, which takes CI toward its 120-minute limit.
+     - serious
+     - The configurations run side by side. The extracted netlists have their parallel fingers merged, which brings a clock cycle from 10.8 s back to 4.8 s. The model's block runs come with the model.
+     - the timing runs (make time-run) and the clean-clone wall time in the README
+   * - U5
+     - Each order holds more work than one session of runs.
+     - serious
+     - The parts land in order and what is not done stays on the list of open items.
+     - signoff/pending

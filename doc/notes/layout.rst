@@ -389,12 +389,16 @@ runs are ``signoff sim ota1_ac`` and ``signoff sim ota1_loop`` with ``--corner s
 Time
 ^^^^
 
-A timed run of 16 cycles on the extracted integ1 (``make time-run``, one thread, no other simulation of
-this work running, commit 20771ed) took 10.76 s a clock cycle at tt and 10.89 s at ss_cold, which projects
-52.2 and 52.8 minutes for the 291 cycles of a modulator_dc run. Earlier timed runs of the schematic took
-5.9 and 8.1 s a cycle.
-The bench ``minutes`` are twice the projection at ss_cold: 106 for modulator_dc, 25 for startup (68
-cycles) and 18 for power (48 cycles).
+The simulated netlist is Magic's extraction with every set of parallel fingers merged back into one
+device (``make extracted``, scripts/merge_fingers.py), and with the shorted dummies left out. The match
+and the wiring capacitance are those of Magic's netlist, and signoff checks the merged one against the
+schematic (``extracted`` of integ1 and ota1). A timed run of 16 cycles on it (``make time-run``, one
+thread, the tree of commit 4ed170e) took 4.80 s a clock cycle at tt and 4.82 s at ss_cold,
+which projects 23 minutes for the 291 cycles of a modulator_dc run. integ1_step gives the same settling
+times on the merged netlist as on Magic's own (93.3 ns at tt), and the 16 bits of the timed run at tt are
+those of the schematic run. The bench ``minutes`` allow 7 s a cycle, the rate of eight runs side by side
+in the first CI run, twice over: 68 for modulator_dc, 16 for startup (68 cycles) and 12 for power (48
+cycles).
 
 Planted fault
 ^^^^^^^^^^^^^
@@ -404,7 +408,9 @@ layout script alike. Applied to a copy of the project at commit 6e4cca4 and buil
 LVS of ota1 and of integ1 still matches uniquely (``signoff extract signoff/modulator.toml ota1 integ1``),
 and ota1_ac on the extracted ota1 gives 40.8 dB of gain_min_db and 112 mV of out_cm_err_mv at ss_hot and
 10 uA (``signoff sim ota1_ac --corner ss_hot --at ibias=10u`` in that copy), so ota1_gain fails as it
-must. ``signoff run signoff/modulator.toml --only faults`` was not run.
+must. With the merged netlist (build line ``make -B build/netlist/ota1.spice extracted``), the same
+check in a clone of commit 4ed170e gave 40.5 to 41.0 dB at ss_hot, so the merge carries the slip too.
+``signoff run signoff/modulator.toml --only faults`` was not run.
 
 
 Design failures
@@ -435,3 +441,10 @@ Metal1 notches
 Labels of ota1
    ota1 extracted on its own failed LVS on five gate-only pins, whose label boxes reached past the end of
    their trunk. Each label now has its own Metal4 under it.
+
+Run time of the extracted cell
+   Magic extracts every finger as a device of its own, 338 transistors where the schematic has 53, and
+   whole-modulator runs took 10.8 s a cycle on that netlist against about 5 s on the schematic, which
+   would have taken CI past two hours. The fingers of each device are now merged into one instance with
+   ``ng`` fingers and summed junction areas, and dummies whose four terminals share one net are left
+   out, which is exact for them. Run time is back at 4.8 s a cycle.

@@ -12,9 +12,11 @@ Cs/Ci = 1/2, so the output is Y = X z^-2 + E (1 - z^-1)^2. The path is fully dif
 capacitors use bottom-plate sampling on delayed phases, and each amplifier has switched-capacitor
 common-mode feedback. Cs of integrator 1 is 3 pF a side, sized for kT/C at 105 C.
 
-This release holds the whole modulator on first-cut transistors, simulated at schematic level. The
-real-number model, the sinc3 decimator and the layout of integrator 1 are not built yet (see
-[Open items](#open-items)).
+Integrator 1 (ota1, its switched-capacitor common-mode feedback, the sc1 switches and the common-centroid
+unit capacitors) is drawn by one Magic script and is clean in DRC and LVS. Every bench that holds it
+simulates its extracted netlist, and the other blocks are simulated as schematics. The ibias pin takes
+10 µA ± 30%, and the amplifier rows hold over that range. The real-number model and the sinc3 decimator
+are not built yet (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -72,10 +74,11 @@ The planted fault (ota1's NMOS cascode gates on vbn instead of vbcn) fails ota1_
 
 ## Tools
 
-The project needs ngspice (45), xschem, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command
-`signoff`, which judges every figure against the specification's rows. The last line of `signoff run` is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-list of open items. GNU make, Python 3 and patch come from Debian.
+The project needs ngspice (45), xschem, Magic, the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off
+command `signoff`, which judges every figure against the specification's rows, and runs DRC, LVS and
+extraction on the drawn cell. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of open items. GNU make,
+Python 3 and patch come from Debian. The layout plot needs the klayout module of `$PYTHON_EXE`.
 
 ## Commands
 
@@ -83,10 +86,19 @@ On a fresh machine each of these commands does all of its own set-up:
 
 | command | what it does |
 |---|---|
-| `bash scripts/setup.sh && make run` | the main job: the whole modulator on transistors at typical for one DC input (`VIN=0.05` by default, in volts), printing its bitstream, the sinc2-weighted bit mean and the error in % FS |
-| `bash scripts/setup.sh && make test` | the tests: the measurement unit tests, then `signoff run` on each configuration in `signoff/` |
+| `bash scripts/setup.sh && make run` | the main job: the whole modulator at typical for one DC input (`VIN=0.05` by default, in volts), printing its bitstream, the sinc2-weighted bit mean and the error in % FS |
+| `bash scripts/setup.sh && make test` | the tests: the unit tests of the measurement and netlist code, then `signoff run` on each configuration in `signoff/`, side by side |
 
-`.ci/run` runs the second command from a clean tree.
+`.ci/run` runs the second command from a clean tree. These targets are run by hand, outside CI:
+
+| target | what it does |
+|---|---|
+| `make layout` | writes the layout of integ1 into build/layout and the netlists that LVS reads into build/lvs |
+| `make extracted` | extracts integ1 and ota1 with `signoff extract` and merges parallel fingers into the simulated netlists |
+| `make time-run CORNER=tt` | 16 timed cycles of the whole modulator, for the estimate of CI time |
+| `make crossings JOBS=2` | each block's shortest bench at the three corners that cross the specification's ranges (doc/crossings.rst) |
+| `make comp-in-place JOBS=2` | the comparator's offset and kickback with integrator 2 as its source |
+| `make png` | the layout plot doc/integ1_layout.png from the built layout |
 
 ## CI time
 
@@ -118,12 +130,14 @@ twice the projected ss_cold run.
 | path | contents |
 |---|---|
 | `xschem/` | the leaf cells: clkgen, bias, ota1, ota2, sc1, sc2, comp, dacsel, outbuf |
-| `spice/` | the hand-written levels integ1, integ2 and dsm2, with estimated wire loads |
-| `benches/` | ngspice decks of the block benches and the fixture of the whole-modulator runs |
-| `scripts/` | the command benches of the whole modulator and their measurement code |
-| `tests/` | unit tests of the measurement code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `signoff/` | the configuration, the locked rows and the list of open items |
-| `doc/` | the design review and the design notes of each block, with the failures met on the way |
+| `spice/` | the hand-written levels integ1, integ2 and dsm2, with estimated wire loads where nothing is drawn |
+| `layout/` | the Magic script of integ1 |
+| `benches/` | ngspice decks of the block benches, the fixture of the whole-modulator runs and their shared includes |
+| `scripts/` | the command benches of the whole modulator, their measurement code, the finger merge of the extracted netlists and the layout plot |
+| `tests/` | unit tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the configurations, the locked rows and the list of open items |
+| `offline/` | configurations of the runs outside CI (crossings, timing, comparator in place), which include signoff/modulator.toml |
+| `doc/` | the design review, the crossings, the design notes of each block with the failures met on the way, and the layout plot |
 
 ## Open items
 
