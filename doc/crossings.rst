@@ -43,10 +43,14 @@ it, and ``signoff sim`` judges every row of the specification and of the project
 Results
 -------
 
-Every figure below comes from the schematic netlists, in one run of ``make crossings`` at commit
-7bdbea2. No operating point fell back to a transient one and no transient stopped.
+Every figure below comes from one run of ``make crossings JOBS=6`` at commit f296f7a, with ota1 resized
+for the ibias range and integ1 drawn. ota1_ac holds the extracted ota1 and every other bench that holds
+integ1 holds its extracted netlist (parallel fingers merged); the other blocks are schematics, which is
+why signoff labels each row "on the schematic". No operating point fell back to a transient one and no
+transient stopped. Every row of the specification and of the project is met at every crossing, and no
+block stops working there.
 
-.. list-table:: Rows at the crossings
+.. list-table:: Rows at the crossings, worst over ibias, swing and switch voltage where a row has them
    :header-rows: 1
 
    * - Row
@@ -54,100 +58,256 @@ Every figure below comes from the schematic netlists, in one run of ``make cross
      - ff_hot
      - ss_hot_bcs
      - ff_cold_wcs
-   * - clkgen_gap (ns)
-     - ≥ 5
-     - 6.55
-     - 7.56
-     - 7.55
-   * - clkgen_p1d_lag (ns)
-     - ≥ 3
-     - 4.37
-     - 5.02
-     - 5.02
-   * - clkgen_p2d_lag (ns)
-     - ≥ 3
-     - 4.17
-     - 4.78
-     - 4.86
-   * - clkgen_current (uA)
-     - ≤ 25
-     - 14.1
-     - 12.7
-     - 21.1
-   * - sc1_ron_vgnd, sc1_ron_ref (ohm, worst of 1.0, 1.5 and 2.0 V)
-     - ≤ 500
-     - 294
-     - 431
-     - 143
-   * - sc1_ron_in, sc1_ron_vcm (ohm, same)
-     - ≤ 1000
-     - 589
-     - 862
-     - 286
    * - ota1_gain (dB)
      - ≥ 60
-     - 66.6
-     - 65.9
-     - 69.9
-   * - ota1_out_cm (mV)
-     - ≤ 50
-     - 11.1
-     - 11.5
-     - 10.3
-   * - ota1_pm, ota1_pm_p1, ota1_pm_rst (deg)
+     - 70.26
+     - 69.94
+     - 71.44
+   * - ota1_pm (deg)
      - ≥ 60
-     - 94.5, 84.3, 82.1
-     - 97.1, 86.0, 84.0
-     - 93.2, 83.4, 81.4
-   * - cmfb1_pm, cmfb1_pm_p1, cmfb1_pm_rst (deg)
+     - 93.68
+     - 96.14
+     - 92.52
+   * - cmfb1_pm (deg)
      - ≥ 45
-     - 92.9, 97.1, 96.7
-     - 94.2, 98.6, 98.1
-     - 91.8, 95.0, 94.7
-   * - ota1_loop_cm (mV)
-     - ≤ 50
-     - 11.1
-     - 11.5
-     - 10.3
-   * - ota2_pm, ota2_pm_p1, ota2_pm_rst (deg)
-     - ≥ 60
-     - 89.3, 76.0, 74.2
-     - 90.8, 76.1, 74.0
-     - 88.4, 76.0, 74.6
-   * - cmfb2_pm, cmfb2_pm_p1, cmfb2_pm_rst (deg)
-     - ≥ 45
-     - 90.2, 86.8, 87.6
-     - 91.0, 86.6, 87.5
-     - 89.6, 86.1, 86.8
-   * - ota2_loop_cm (mV)
-     - ≤ 50
-     - 20.8
-     - 21.6
-     - 17.5
+     - 92.69
+     - 93.76
+     - 91.72
    * - integ1_settle (ns)
      - ≤ 200
-     - 94.0
-     - 101.6
-     - 85.6
-   * - integ1_settle_large (ns)
-     - ≤ 215
-     - 107.7
-     - 114.4
-     - 103.9
+     - 96.37
+     - 104.3
+     - 86.26
+   * - ota2_pm (deg)
+     - ≥ 60
+     - 88.8
+     - 90.34
+     - 87.82
+   * - cmfb2_pm (deg)
+     - ≥ 45
+     - 89.45
+     - 90.25
+     - 88.76
    * - startup (cycles)
      - ≤ 32
-     - 11
-     - 9
      - 10
+     - 8
+     - 9
+   * - ota1_out_cm (mV)
+     - ≤ 50
+     - 10.06
+     - 10.96
+     - 8.375
+   * - ota1_pm_p1 (deg)
+     - ≥ 60
+     - 82.86
+     - 84.29
+     - 81.79
+   * - ota1_pm_rst (deg)
+     - ≥ 60
+     - 80.43
+     - 82.09
+     - 79.66
+   * - cmfb1_pm_p1 (deg)
+     - ≥ 45
+     - 95.34
+     - 96.48
+     - 94.09
+   * - cmfb1_pm_rst (deg)
+     - ≥ 45
+     - 95.29
+     - 96.4
+     - 94.05
+   * - ota1_loop_cm (mV)
+     - ≤ 50
+     - 10.05
+     - 10.95
+     - 8.366
+   * - ota2_pm_p1 (deg)
+     - ≥ 60
+     - 74.98
+     - 75.26
+     - 74.63
+   * - ota2_pm_rst (deg)
+     - ≥ 60
+     - 73.17
+     - 73.11
+     - 73.25
+   * - cmfb2_pm_p1 (deg)
+     - ≥ 45
+     - 86.27
+     - 86.06
+     - 85.21
+   * - cmfb2_pm_rst (deg)
+     - ≥ 45
+     - 86.89
+     - 86.77
+     - 85.81
+   * - ota2_loop_cm (mV)
+     - ≤ 50
+     - 20.4
+     - 21.33
+     - 17.19
+   * - integ1_settle_large (ns)
+     - ≤ 215
+     - 110.2
+     - 117.2
+     - 104.7
+   * - sc1_ron_vgnd (ohm)
+     - ≤ 500
+     - 294.3
+     - 430.7
+     - 143.2
+   * - sc1_ron_ref (ohm)
+     - ≤ 500
+     - 294.3
+     - 430.7
+     - 143.2
+   * - sc1_ron_in (ohm)
+     - ≤ 1000
+     - 588.6
+     - 861.5
+     - 286.5
+   * - sc1_ron_vcm (ohm)
+     - ≤ 1000
+     - 588.6
+     - 861.5
+     - 286.5
    * - startup_loop
      - ≥ 8
-     - 20
-     - 24
+     - 14
+     - 22
      - 25
+   * - clkgen_gap (ns)
+     - ≥ 5
+     - 6.546
+     - 7.56
+     - 7.549
+   * - clkgen_p1d_lag (ns)
+     - ≥ 3
+     - 4.368
+     - 5.023
+     - 5.017
+   * - clkgen_p2d_lag (ns)
+     - ≥ 3
+     - 4.169
+     - 4.783
+     - 4.857
+   * - clkgen_current (uA)
+     - ≤ 25
+     - 14.07
+     - 12.75
+     - 21.07
+   * - ota1_gain_ibias (dB)
+     - ≥ 60
+     - 68.56
+     - 67.73
+     - 71.29
+   * - ota1_out_cm_ibias (mV)
+     - ≤ 50
+     - 10.66
+     - 11.61
+     - 8.697
+   * - ota1_pm_ibias (deg)
+     - ≥ 60
+     - 92.31
+     - 94.29
+     - 91.4
+   * - ota1_pm_p1_ibias (deg)
+     - ≥ 60
+     - 82.71
+     - 83.96
+     - 81.64
+   * - ota1_pm_rst_ibias (deg)
+     - ≥ 60
+     - 80.34
+     - 81.66
+     - 79.65
+   * - cmfb1_pm_ibias (deg)
+     - ≥ 45
+     - 92.06
+     - 92.91
+     - 91.17
+   * - cmfb1_pm_p1_ibias (deg)
+     - ≥ 45
+     - 94.81
+     - 95.69
+     - 93.67
+   * - cmfb1_pm_rst_ibias (deg)
+     - ≥ 45
+     - 94.8
+     - 95.65
+     - 93.65
+   * - ota1_loop_cm_ibias (mV)
+     - ≤ 50
+     - 10.64
+     - 11.6
+     - 8.69
+   * - ota1_pm_swing (deg)
+     - ≥ 60
+     - 92.28
+     - 94.25
+     - 91.39
+   * - ota1_pm_p1_swing (deg)
+     - ≥ 60
+     - 82.34
+     - 83.31
+     - 81.48
+   * - cmfb1_pm_swing (deg)
+     - ≥ 45
+     - 92.07
+     - 92.96
+     - 91.17
+   * - cmfb1_pm_p1_swing (deg)
+     - ≥ 45
+     - 94.58
+     - 95.17
+     - 93.6
+   * - ota1_loop_hold (mV)
+     - ≤ 20
+     - 0.3502
+     - 0.3532
+     - 0.339
+   * - ota2_pm_swing (deg)
+     - ≥ 60
+     - 88.77
+     - 90.29
+     - 87.8
+   * - ota2_pm_p1_swing (deg)
+     - ≥ 60
+     - 74.96
+     - 75.25
+     - 74.59
+   * - cmfb2_pm_swing (deg)
+     - ≥ 45
+     - 89.46
+     - 90.29
+     - 88.75
+   * - cmfb2_pm_p1_swing (deg)
+     - ≥ 45
+     - 86.31
+     - 86.1
+     - 85.19
+   * - ota2_loop_hold (mV)
+     - ≤ 20
+     - 0.3064
+     - 0.3078
+     - 0.3059
+   * - integ1_settle_ibias (ns)
+     - ≤ 200
+     - 120.4
+     - 128.9
+     - 108.2
+   * - integ1_settle_large_ibias (ns)
+     - ≤ 215
+     - 141.2
+     - 149
+     - 135.1
 
-Every row is met at every crossing, and no block stops working there.
+An earlier run at commit 7bdbea2, on the first-cut ota1 and bias and with integ1 as a schematic, also met
+every row. Its least OTA1 gain was 65.9 dB at ss_hot_bcs against 69.9 dB now.
 
-.. list-table:: Figures without a row at the crossings (same run)
+.. list-table:: Figures without a row at the crossings (run of commit 7bdbea2)
    :header-rows: 1
 
    * - Figure
@@ -191,5 +351,6 @@ tt (7.27 ns). The fast transistors set the gap, and the hot and low supply makes
 ff_cold.
 
 At ss_hot_bcs the DC figures (ota1_gain, the output common modes and the switch resistances) equal those
-of ss_hot, because only clkgen holds resistors. The smaller capacitors speed up settling (101.6 ns
-against 123 ns at ss_hot in the CI run of commit 6847ed0) and move the phase margins by about a degree.
+of ss_hot, because only clkgen holds resistors. The smaller capacitors speed up settling (104.3 ns
+against 124.6 ns at ss_hot on the extracted integ1 in ``signoff run signoff/integ1.toml`` of commit
+3a311a1) and move the phase margins by about a degree.
