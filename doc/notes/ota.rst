@@ -388,7 +388,10 @@ bb828bb), against 1.13 mW for the first cut, because the wider cascodes and the 
 every current as it was.
 
 ota1_offset gives 3.25 mV three sigma over its 30 samples at tt (signoff sim ota1_offset, tt, commit
-bb828bb), against 3.24 mV for the first cut.
+bb828bb), against 3.24 mV for the first cut. On the extracted ota1 with merged fingers it gives 4.52 mV
+(CI run of commit 8ed61a4), still within the 5 mV row. The cause of the rise was not looked into. The
+drawn sources and folding devices have narrower fingers than the schematic (5.5 and 6.5 um against 10
+and 4.3 um), and the fixed-seed draws fall differently on the merged instances, so both can move it.
 
 Design failures
 ---------------

@@ -35,42 +35,57 @@ rst_n ─► clkgen ─► rst, rstb to the integrator reset switches and the co
 
 ## Results
 
-Every figure below is the worst over the corners (tt, ss_hot, ss_cold, ff_cold) from a simulation of the
-schematic netlists with the kit's models. No block is drawn yet, so nothing is extracted. "CI 6847ed0"
-is the whole `signoff run` of commit 6847ed0 on a clean clone. Two benches failed at ss_cold in that run
-for reasons since mended (see doc/notes/modulator.rst), and their ss_cold figures come from the runs
-named in the last column.
+Every figure below is the worst over the corners (tt, ss_hot, ss_cold, ff_cold) of the whole `.ci/run`
+of commit 8ed61a4 on a clean clone ("CI 8ed61a4"). Where a row takes ibias, the swing or the switch
+voltage through `at`, the worst over those values is given. Benches that hold integ1 or ota1 simulate
+their extracted netlists (Magic's extraction with parallel fingers merged), and every other block is a
+schematic. signoff labels such rows "on the schematic" because the bench also holds undrawn blocks.
 
-| row | figure | limit | value | corner | source | run |
-|---|---|---|---|---|---|---|
-| ota1_gain | OTA1 DC gain over ±1.6 V differential output | ≥ 60 dB | 65.9 dB | ss_hot | schematic | CI 6847ed0 |
-| ota1_pm | OTA1 phase margin, phase 2 | ≥ 60° | 92.1° | ff_cold | schematic | CI 6847ed0, ss_cold 97.9° from `signoff sim ota1_loop` on klu |
-| cmfb1_pm | OTA1 CMFB margin, phase 2 | ≥ 45° | 91.5° | ff_cold | schematic | as above, ss_cold 94.3° |
-| ota1_pm_p1, ota1_pm_rst | OTA1 phase margin, phase 1 and reset | ≥ 60° | 81.8°, 79.6° | ff_cold | schematic | as above, ss_cold 86.0°, 84.2° |
-| cmfb1_pm_p1, cmfb1_pm_rst | OTA1 CMFB margin, phase 1 and reset | ≥ 45° | 95.1°, 94.9° | ff_cold | schematic | as above, ss_cold 97.5°, 97.1° |
-| ota1_out_cm, ota1_loop_cm | OTA1 output common mode against vcm | ≤ 50 mV | 11.5 mV | ss_hot | schematic | CI 6847ed0 |
-| ota2_pm, cmfb2_pm | OTA2 margins, phase 2 | ≥ 60°, ≥ 45° | 87.4°, 89.2° | ff_cold | schematic | CI 6847ed0 |
-| ota2_pm_p1, ota2_pm_rst | OTA2 phase margin, phase 1 and reset | ≥ 60° | 74.7°, 73.3° | ff_cold | schematic | CI 6847ed0 |
-| cmfb2_pm_p1, cmfb2_pm_rst | OTA2 CMFB margin, phase 1 and reset | ≥ 45° | 86.1°, 86.9° | ss_cold | schematic | CI 6847ed0 |
-| ota2_loop_cm | OTA2 output common mode against vcm | ≤ 50 mV | 21.6 mV | ss_hot | schematic | CI 6847ed0 |
-| ota1_offset | OTA1 input offset, 3σ of 30 samples | ≤ 5 mV | 3.24 mV | tt | schematic, mismatch | CI 6847ed0 |
-| integ1_settle | integrator 1, 1 V step to 0.05% | ≤ 200 ns | 123 ns | ss_hot | schematic | CI 6847ed0 |
-| integ1_settle_large | integrator 1, largest step (0.85 V a side) | ≤ 215 ns | 139 ns | ss_hot | schematic | CI 6847ed0 |
-| sc1_ron_vgnd, sc1_ron_ref | sc1 virtual-ground and reference gates, 1.0 to 2.0 V | ≤ 500 Ω | 431 Ω | ss_hot, 1.5 V | schematic | CI 6847ed0 |
-| sc1_ron_in, sc1_ron_vcm | sc1 input and vcm gates, 1.0 to 2.0 V | ≤ 1 kΩ | 863 Ω | ss_hot, 1.5 V | schematic | CI 6847ed0 |
-| comp_offset | comparator offset, σ of 30 samples | ≤ 8 mV | 2.81 mV | tt | schematic, mismatch | CI 6847ed0 |
-| clkgen_gap | least non-overlap gap | ≥ 5 ns | 5.47 ns | ff_cold | schematic | CI 6847ed0 |
-| clkgen_p1d_lag, clkgen_p2d_lag | delayed phase after its phase | ≥ 3 ns | 3.64, 3.48 ns | ff_cold | schematic | CI 6847ed0 |
-| clkgen_current | clock generator with dacsel and the gates it drives | ≤ 25 µA | 18.3 µA | ff_cold | schematic | CI 6847ed0 |
-| dc_track_tt | sinc2 mean of 256 bits against −0.6, 0.05 and 0.7 V, tt | ≤ 1% FS | 0.019% FS | tt, −0.6 V | schematic | CI 6847ed0 |
-| dc_track | the same at every corner | ≤ 1% FS | 0.032% FS | ff_cold, −0.6 V | schematic | CI 6847ed0 |
-| startup | cycles until both output common modes stay within 50 mV | ≤ 32 | 10 | tt, ss_hot, ff_cold | schematic | CI 6847ed0, ss_cold 9 from its saved waveforms with the mended run check |
-| startup_loop | decisions that change in the last 32 start-up cycles | ≥ 8 | 20 | ff_cold, ss_cold | schematic | as above |
-| power | analog supply power, 3.3 V, 27 C | ≤ 1.8 mW | 1.13 mW | tt | schematic | CI 6847ed0 |
-| model_sndr, model_agree | model SNDR and agreement | ≥ 78 dB, ≤ 0.5% FS | not built | | | |
-| decim_bench, decim_reset, decim_route, decim_setup, decim_hold | decimator | | not built | | | |
+| row | figure | limit | value | corner | source |
+|---|---|---|---|---|---|
+| ota1_gain | OTA1 DC gain over ±1.6 V differential output, 10 µA | ≥ 60 dB | 69.9 dB | ss_hot | extracted ota1 |
+| ota1_gain_ibias | the same at 7 and 13 µA of ibias | ≥ 60 dB | 67.7 dB | ss_hot, 13 µA | extracted ota1 |
+| ota1_pm, cmfb1_pm | OTA1 margins, phase 2 | ≥ 60°, ≥ 45° | 91.2°, 91.4° | ff_cold | extracted integ1 |
+| ota1_pm_p1, ota1_pm_rst | OTA1 phase margin, phase 1 and reset | ≥ 60° | 80.3°, 77.8° | ff_cold | extracted integ1 |
+| cmfb1_pm_p1, cmfb1_pm_rst | OTA1 CMFB margin, phase 1 and reset | ≥ 45° | 93.8°, 93.8° | ff_cold | extracted integ1 |
+| ota1_pm_swing, ota1_pm_p1_swing | OTA1 phase margin with the outputs at ±0.8 V a side, 7 to 13 µA | ≥ 60° | 90.3°, 80.1° | ff_cold, 7 µA | extracted integ1 |
+| cmfb1_pm_swing, cmfb1_pm_p1_swing | OTA1 CMFB margin at ±0.8 V a side | ≥ 45° | 90.9°, 93.5° | ff_cold, 7 µA | extracted integ1 |
+| ota1_*_ibias (loop) | OTA1 margins at 7 and 13 µA, every phase | ≥ 60°, ≥ 45° | 77.9° (reset), 90.9° (CMFB) | ff_cold | extracted integ1 |
+| ota1_out_cm, ota1_loop_cm | OTA1 output common mode against vcm | ≤ 50 mV | 11.6 mV | ss_hot, 13 µA | extracted |
+| ota2_pm, cmfb2_pm | OTA2 margins, phase 2 | ≥ 60°, ≥ 45° | 86.8°, 88.3° | ff_cold | schematic |
+| ota2_pm_p1, ota2_pm_rst | OTA2 phase margin, phase 1 and reset | ≥ 60° | 73.2°, 71.8° | ff_cold | schematic |
+| cmfb2_pm_p1, cmfb2_pm_rst | OTA2 CMFB margin, phase 1 and reset | ≥ 45° | 85.2°, 85.9° | ss_cold | schematic |
+| ota2_pm_swing, cmfb2_pm_swing | OTA2 margins at ±0.8 V a side | ≥ 60°, ≥ 45° | 73.2° (phase 1), 85.2° | ff_cold, ss_cold | schematic |
+| ota2_loop_cm | OTA2 output common mode against vcm | ≤ 50 mV | 21.3 mV | ss_hot | schematic |
+| ota1_offset | OTA1 input offset, 3σ of 30 samples | ≤ 5 mV | 4.52 mV | tt | extracted ota1, mismatch |
+| ota1_noise_snr | SNR of kT/C and OTA1 noise for a -6 dBFS tone, an estimate from .noise | ≥ 85 dB | 86.6 dB | ss_hot | extracted ota1 |
+| integ1_settle | integrator 1, 1 V step to 0.05% | ≤ 200 ns | 124.7 ns | ss_hot | extracted integ1 |
+| integ1_settle_large | integrator 1, largest step (0.85 V a side) | ≤ 215 ns | 140.5 ns | ss_hot | extracted integ1 |
+| integ1_settle_ibias, integ1_settle_large_ibias | the same at 7 and 13 µA | ≤ 200 ns, ≤ 215 ns | 153.8 ns, 178.3 ns | ss_hot, 7 µA | extracted integ1 |
+| sc1_ron_vgnd, sc1_ron_ref | sc1 virtual-ground and reference gates, 1.0 to 2.0 V | ≤ 500 Ω | 430.7 Ω | ss_hot, 1.5 V | schematic |
+| sc1_ron_in, sc1_ron_vcm | sc1 input and vcm gates, 1.0 to 2.0 V | ≤ 1 kΩ | 861.5 Ω | ss_hot, 1.5 V | schematic |
+| comp_offset | comparator offset, σ of 30 samples | ≤ 8 mV | 2.81 mV | tt | schematic, mismatch |
+| clkgen_gap | least non-overlap gap | ≥ 5 ns | 5.47 ns | ff_cold | schematic |
+| clkgen_p1d_lag, clkgen_p2d_lag | delayed phase after its phase | ≥ 3 ns | 3.64, 3.48 ns | ff_cold | schematic |
+| clkgen_current | clock generator with dacsel and the gates it drives | ≤ 25 µA | 18.3 µA | ff_cold | schematic |
+| dc_track_tt | sinc2 mean of 256 bits against −0.6, 0.05 and 0.7 V, tt | ≤ 1% FS | 0.0145% FS | tt, 0.05 V | extracted integ1 |
+| dc_track | the same at every corner | ≤ 1% FS | 0.0266% FS | ss_cold, 0.7 V | extracted integ1 |
+| startup | cycles until both output common modes stay within 50 mV | ≤ 32 | 9 | tt | extracted integ1 |
+| startup_loop | decisions that change in the last 32 start-up cycles | ≥ 8 | 20 | ff_cold | extracted integ1 |
+| power | analog supply power, 3.3 V, 27 C | ≤ 1.8 mW | 1.136 mW | tt | extracted integ1 |
+| model_sndr, model_agree | model SNDR and agreement | ≥ 78 dB, ≤ 0.5% FS | not built | | |
+| decim_bench, decim_reset, decim_route, decim_setup, decim_hold | decimator | | not built | | |
 
-The planted fault (ota1's NMOS cascode gates on vbn instead of vbcn) fails ota1_gain in the same run.
+The same run of signoff/integ1.toml found no DRC error, an LVS match of 75 devices and 29 ports, and
+2294 fF of wiring capacitance on integ1 (110,413 µm²). Its row integ1_settle is met at every corner on
+the extracted cell (124.7 ns at ss_hot), but the tool holds the row open because integ1_step also holds
+undrawn blocks (a 'tool:' row of the open items). The planted faults were caught in the same run: the
+cascode-bias fault in ota1's schematic and layout fails ota1_gain on the extracted ota1, and the open
+Ci unit in the layout fails LVS of integ1.
+
+OTA1's offset rose from 3.25 mV (3σ, schematic, `signoff sim ota1_offset` on the resized ota1) to
+4.52 mV on the extracted netlist, within the 5 mV of its row. The crossings (doc/crossings.rst) and the
+comparator on integrator 2 (doc/notes/comp.rst) were run outside CI.
 
 ## Tools
 
@@ -102,13 +117,13 @@ On a fresh machine each of these commands does all of its own set-up:
 
 ## CI time
 
-The 288-cycle transients of the whole modulator set the time of CI. Timed runs of 16 cycles
-(`make time-run CORNER=tt` and `CORNER=ss_cold`, ngspice on one thread with nothing else running) took
-5.9 s and 8.1 s a clock cycle, which projects 29 and 40 minutes for one 288-cycle run. In CI, with eight
-runs side by side on eight cores, the runs took 5.7 to 7.0 s a cycle. The twelve runs of dc_track and
-dc_track_tt, the four start-up runs and the block benches took 61 minutes of wall time in the CI run of
-commit 6847ed0, about twice the 30 minutes that CI aims at. The bench `minutes` of modulator_dc is 80,
-twice the projected ss_cold run.
+The 288-cycle transients of the whole modulator set the time of CI. Timed runs of 16 cycles on the
+extracted integ1 (`make time-run CORNER=tt` and `CORNER=ss_cold`, ngspice on one thread) took 4.80 s and
+4.82 s a clock cycle, which projects 23 minutes for one modulator_dc run. Magic's extraction with every
+finger as a device of its own had taken 10.8 s a cycle, so the simulated netlists merge parallel
+fingers (doc/notes/layout.rst). The two configurations run side by side. The clean-clone `.ci/run` of
+commit 8ed61a4 took 47.7 minutes of wall time on 8 cores (2861 s), against the 30 minutes that CI aims
+at. The bench `minutes` allow 7 s a cycle, twice over.
 
 ## Top level
 
