@@ -1,0 +1,134 @@
+arlmonitoradc datasheet
+=======================
+
+arlmonitoradc is a second-order, single-bit, fully differential switched-capacitor delta-sigma
+modulator with a sinc3 decimator by 128, built on IHP SG13G2 for the diagnostics channel of an
+optical-transceiver chip. It digitises slow signals such as laser bias, photodiode power, supply and
+temperature. The modulator runs from a 3.0 to 3.6 V analog supply at fs = 2.048 MHz with an
+oversampling ratio of 128, so the signal band is 8 kHz and the decimator gives 16,000 words a second.
+Full scale (FS) is ±1.0 V differential, set by a 1.0 V differential reference, so 1% FS is 10 mV.
+The junction range is -40 to 105 C.
+
+Function
+--------
+
+Two delaying integrators in the Boser–Wooley arrangement weight their input and their feedback by
+the same Cs/Ci = 1/2. With the comparator's effective gain of 4 the output is
+
+.. math::
+
+   Y(z) = X(z)\,z^{-2} + E(z)\,(1 - z^{-1})^2
+
+so the signal passes with two clock periods of delay and the quantization noise is shaped by a
+second-order high-pass. The loop is described in "Oversampling and Low-Order ΔΣ Modulators", section
+"2nd-order modulator with two delaying integrators". A single-bit feedback DAC is inherently linear,
+so the modulator needs no trimming or element matching.
+
+The modulator delivers a bitstream bs with its clock clkd on the 1.2 V digital supply. The decimator
+takes bs as 0 and 1 and delivers a 22-bit unsigned word, 2^20 at zero input.
+
+Product choices
+---------------
+
+Fully differential path
+   Input, reference, both integrators and the comparator are differential. Even-order distortion,
+   charge injection and supply and substrate noise appear as common mode and are rejected.
+
+Bottom-plate sampling
+   The top-plate switches (to vcm in phase 1, to the virtual ground in phase 2) open before the
+   bottom-plate switches on delayed phases p1d and p2d. The charge that the top-plate switch injects
+   is then the same for every input and shows up as a small offset, not as distortion.
+
+Switched-capacitor common-mode feedback
+   Each folded-cascode amplifier sets its output common mode with a switched-capacitor CMFB (0.4 pF
+   sense capacitors refreshed by 0.1 pF a side), which costs no static current and no output swing.
+
+Cs sized for kT/C at 105 C
+   Cs of integrator 1 is 3 pF a side (Ci 6 pF), so the in-band kT/C noise of both phases and both
+   sides, 4kT/(Cs OSR), is 5.4e-11 V² at 105 C, 4.6 dB under the quantization noise of the ideal
+   loop. Integrator 2 (Cs 0.5 pF, Ci 1 pF) and the comparator are noise-shaped and are sized for
+   settling and area.
+
+Capacitors are cap_cmim units of 1 pF, transistors are sg13_hv devices, and the switches are
+transmission gates.
+
+Pins and levels
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V, 0 V
+     - analog supply of every block but the output buffer
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - supply of the output buffer and of the decimator
+   * - vinp, vinn
+     - input
+     - vcm ± 0.5 V
+     - differential input, ±1.0 V full scale
+   * - vrefp, vrefn
+     - input
+     - vcm + 0.5 V, vcm - 0.5 V
+     - 1.0 V differential reference
+   * - vcm
+     - input
+     - 1.5 V
+     - common mode of input, reference, top plates and amplifier outputs
+   * - ibias
+     - input
+     - 10 µA ± 30% into the pin
+     - reference current of the bias tree, from an on-chip reference
+   * - clk
+     - input
+     - avdd CMOS, 2.048 MHz
+     - phase 1 while high, phase 2 while low
+   * - rst_n
+     - input
+     - avdd CMOS
+     - low shorts both integrating capacitors and holds the decision at 0
+   * - bs
+     - output
+     - dvdd CMOS
+     - bitstream, 1 for a positive decision
+   * - clkd
+     - output
+     - dvdd CMOS
+     - copy of clk for the decimator
+
+Each pin was simulated through a real source: 200 Ω on each input, 100 Ω on vrefp, vrefn and vcm,
+50 Ω and 2 ns edges on clk and rst_n, and 10 µA with 10 MΩ and 1 pF in parallel on ibias. The
+reference pins draw fs Cs (1 - x²)/2 on average, about 3 µA a pin, so their source impedance must
+stay near 100 Ω to keep the DC error under 0.03% FS.
+
+Timing of bs and clkd
+---------------------
+
+The comparator decides on the rising edge of clk, while both integrators hold their outputs. bs
+settles within 40 ns of that edge and holds its value for the whole cycle. The decimator registers bs
+on the falling edge of clkd, half a cycle after bs changes. While rst_n is low, bs is 0, and it stays
+0 until the first decision after rst_n rises, so the decimator never sees an unknown value.
+
+.. include:: decimator_section.rst
+
+Figures
+-------
+
+The table is generated from the values of one sign-off run. Each figure is the worst over the four
+corners (tt at 3.3 V and 27 C, ss at 3.0 V and 105 C, ss at 3.0 V and -40 C, ff at 3.6 V and -40 C),
+over the DC inputs, ibias values and switch voltages that a row takes, and over its mismatch samples.
+The source column says what was simulated. Benches that hold integrator 1 simulate its extracted
+netlist (Magic's extraction with parallel fingers merged) and the other blocks as schematics. Model
+rows take their parameters from block simulations at the same corner on the same netlists. Figures
+that come from .noise (the OTA1 noise rows) are estimates for a clocked circuit.
+
+.. include:: figures.rst
+
+.. include:: datasheet_model.rst
