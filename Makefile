@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place clean
+.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place decim-lint decim-tb decim-flow clean
 
 all: netlist
 
@@ -100,6 +100,18 @@ crossings: netlist layout extracted
 # and five fixed-seed mismatch samples
 comp-in-place: netlist layout extracted
 	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j $(JOBS) --out build/comp_in_place
+
+# decimator: lint alone, the testbench with its lint, and the stock flow, each in its own folder
+decim-lint:
+	verilator --lint-only -Wall rtl/sinc3_decimator.sv
+
+decim-tb:
+	rm -rf build/decim_tb && mkdir -p build/decim_tb
+	SIGNOFF_DIR=build/decim_tb python3 scripts/decim_tb.py
+
+decim-flow:
+	rm -rf build/decim_flow && mkdir -p build/decim_flow
+	SIGNOFF_DIR=build/decim_flow python3 scripts/decim_flow.py
 
 clean:
 	rm -rf build
