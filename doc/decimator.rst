@@ -183,3 +183,37 @@ router's violations and the worst setup and hold slack over both corners.
      - output delay 0 ns (min) to 100 ns (max), taken on the next rising edge of clkd
    * - derate
      - 0.95 early, 1.05 late
+
+Results
+-------
+
+.. list-table:: Results at typical (signoff sim signoff/modulator.toml BENCH --corner tt)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - decim_tb.failures
+     - 0
+     - 0
+   * - decim_tb.unknown_outputs
+     - 0
+     - 0
+   * - decim_tb.lint_warnings
+     - 0
+     - 0
+   * - decim_flow.route_violations
+     - 0
+     - 0
+   * - decim_flow.setup_slack_ns (fast, 19.591 ns slow)
+     - 19.548
+     - 0
+   * - decim_flow.hold_slack_ns (fast, 0.367 ns slow)
+     - 0.121
+     - 0
+
+The worst setup slack is that of the 20 ns bound on rst_n. The worst register-to-register path, from
+the falling-edge register of bs to integrator 1, has half a period and about 240 ns of slack at the slow
+corner. The hold slack lies just above the 0.1 ns margin that the flow repairs to, with one hold buffer
+inserted after the clock tree. The routed block holds 1393 cells (20851 um2 of cell area, 37% of the
+core) on a die of 75702 um2. decim_tb takes about 30 s and decim_flow about 5 CPU minutes.
