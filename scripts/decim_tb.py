@@ -108,7 +108,7 @@ def simulate(simulator, folder):
     failures = unknown = 0
     for case in CASES:
         log = run(command + case_plusargs(case) + extra, folder / case.name, "run.log")
-        if re.search(r"FATAL|ERROR|%Error", log):
+        if re.search(r"FATAL|ERROR|%Error|internal error", log):
             raise MeasurementError(f"{simulator} {case.name}: the run reported an error")
         figures = parse_summary(log, unknown=bool(extra))
         shortfall = max(0, case.least_words - figures["words"])

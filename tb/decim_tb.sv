@@ -5,7 +5,7 @@ module decim_tb;
   localparam real HALF_PERIOD_NS = 244.140625;
   localparam int DECIMATION = 128;
   localparam int TAPS = 3 * (DECIMATION - 1) + 1;
-  // a word holds the bits up to the one taken three falling edges before its strobe is seen
+  // when the strobe is seen, the newest bit of the word is the fourth newest in the history
   localparam int LATENCY = 3;
   localparam int HISTORY = TAPS + LATENCY;
   localparam int RELEASE_EDGES = 2;
@@ -52,6 +52,7 @@ module decim_tb;
   task automatic make_taps();
     longint box[DECIMATION];
     longint once[2 * DECIMATION - 1];
+    longint total;
     foreach (box[i]) box[i] = 1;
     foreach (once[i]) once[i] = 0;
     foreach (taps[i]) taps[i] = 0;
@@ -59,6 +60,9 @@ module decim_tb;
       for (int j = 0; j < DECIMATION; j++) once[i + j] += box[i] * box[j];
     for (int i = 0; i < 2 * DECIMATION - 1; i++)
       for (int j = 0; j < DECIMATION; j++) taps[i + j] += once[i] * box[j];
+    total = 0;
+    foreach (taps[i]) total += taps[i];
+    if (total != 64'd1 << 21) $fatal(1, "decim_tb: the sinc3 taps do not sum to 2^21");
   endtask
 
   function automatic longint expected_word();
@@ -99,7 +103,7 @@ module decim_tb;
       if (valid === 1'b1) begin
         words++;
         last_word = expected_word();
-        if (data !== 22'(last_word) || last_word >= (64'd1 << 22)) begin
+        if (data !== 22'(last_word)) begin
           mismatches++;
           if (mismatches <= 10)
             $display("mismatch at %0t ns: data %0d, expected %0d", $realtime, data, last_word);
@@ -132,8 +136,6 @@ module decim_tb;
 
   always @(clk) if (counting_unknown && check_unknown) unknown_outputs += unknown_bits();
 
-  // the clock comes from the model's own frequency through HALF_PERIOD_NS, which is never 0
-  /* verilator lint_off ZERODLY */
   initial begin
     if (!$value$plusargs("source=%s", source)) source = "model";
     if (source != "model" && source != "ones" && source != "zeros")
@@ -149,7 +151,7 @@ module decim_tb;
     make_taps();
     clear_reference();
 
-    // decimator reset away from the clock edges, then the model a few cycles later or earlier
+    // decimator reset away from the clock edges, and the model's model_delay cycles after its release
     #10 decim_rst_n = 1'b0;
     #(3.0 * HALF_PERIOD_NS) decim_rst_n = 1'b1;
     for (int n = 0; n < cycles; n++) begin
@@ -174,6 +176,5 @@ module decim_tb;
     $display("decim_tb done");
     $finish;
   end
-  /* verilator lint_on ZERODLY */
 
 endmodule
