@@ -32,7 +32,7 @@ module dsm2_model (
 
   // loop state
   real v1, v2;
-  real flicker[SECTIONS], pole[SECTIONS];
+  real flicker[SECTIONS], pole[SECTIONS], drive[SECTIONS];
   longint unsigned cycle;
   real spare_normal;
   bit has_spare = 0;
@@ -212,6 +212,7 @@ module dsm2_model (
     for (int k = 0; k < SECTIONS; k++) begin
       corner = LOWEST_CORNER_HZ * (2.0 ** k);
       pole[k] = $exp(-2.0 * PI * corner / clock_hz);
+      drive[k] = $sqrt(1.0 - pole[k] * pole[k]);
       ratio = (1.0 + pole[k]) / (1.0 - pole[k]);
       in_band += 2.0 / PI * ($atan(ratio * $tan(high)) - $atan(ratio * $tan(low)));
       flicker[k] = 0.0;
@@ -245,12 +246,13 @@ module dsm2_model (
 
   function automatic real input_noise();
     real sum;
-    if (white_sigma == 0.0 && flicker_sigma == 0.0) return 0.0;
-    sum = white_sigma * normal();
-    for (int k = 0; k < SECTIONS; k++) begin
-      flicker[k] = pole[k] * flicker[k] + $sqrt(1.0 - pole[k] * pole[k]) * normal();
-      sum += flicker_sigma * flicker[k];
-    end
+    sum = 0.0;
+    if (white_sigma != 0.0) sum = white_sigma * normal();
+    if (flicker_sigma != 0.0)
+      for (int k = 0; k < SECTIONS; k++) begin
+        flicker[k] = pole[k] * flicker[k] + drive[k] * normal();
+        sum += flicker_sigma * flicker[k];
+      end
     return sum;
   endfunction
 

@@ -62,12 +62,11 @@ def sndr_db(bits, clock_hz, tone_hz, band_hz):
 
 
 def largest_tone(powers, first, last):
-    """Centre bin and power of the strongest lobe whose centre lies from first to last."""
-    if first > last:
-        raise MeasurementError("no bins to search")
-    lobes = np.convolve(powers, np.ones(2 * LOBE_BINS + 1), mode="same")
-    centre = first + int(np.argmax(lobes[first:last + 1]))
-    return centre, float(lobes[centre])
+    """Peak bin from first to last and the power of the main lobe around it."""
+    if first > last or first < LOBE_BINS or last + LOBE_BINS >= len(powers):
+        raise MeasurementError(f"bins {first} to {last} do not fit a spectrum of {len(powers)} bins")
+    centre = first + int(np.argmax(powers[first:last + 1]))
+    return centre, float(np.sum(powers[centre - LOBE_BINS:centre + LOBE_BINS + 1]))
 
 
 def ref_tone_dbfs(bits_ripple, bits_clean, clock_hz, band_hz, tone_hz):
