@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place clean
+.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place model \
+	model-records model-plots clean
 
 all: netlist
 
@@ -100,6 +101,22 @@ crossings: netlist layout extracted
 # and five fixed-seed mismatch samples
 comp-in-place: netlist layout extracted
 	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j $(JOBS) --out build/comp_in_place
+
+# real-number model: the -6 dBFS 1 kHz tone, clean and with 1 mV at fs/2 on the reference
+PARAMS ?= model/params/ideal.params
+model:
+	python3 scripts/model_records.py tone $(PARAMS) --work build/model/tone
+
+# records too long for transistors, written to doc/records
+PARAMS_TT ?= model/params/ideal.params
+PARAMS_WORST ?= model/params/estimate.params
+model-records:
+	python3 scripts/model_records.py records PARAMS_TT=$(PARAMS_TT) PARAMS_WORST=$(PARAMS_WORST) \
+	  --out doc/records --work build/model/records
+
+# datasheet figures from the records and a -6 dBFS run on PARAMS
+model-plots:
+	python3 scripts/plot_model.py --params $(PARAMS) --records doc/records --out doc --work build/model/plots
 
 clean:
 	rm -rf build

@@ -28,6 +28,8 @@ module dsm2_model (
 
   // stimulus
   real vin_v = 0.0, tone_v = 0.0, tone_hz = 0.0, ripple_v = 0.0;
+  real overload_v = 0.0, overload_tone_v = 0.0;
+  longint unsigned overload_cycles = 0;
   longint unsigned state = 0;
 
   // loop state
@@ -285,7 +287,7 @@ module dsm2_model (
   // setup
   initial begin
     string path;
-    int seed;
+    int seed, count;
     hold_reset();
     if (!$value$plusargs("params=%s", path)) $fatal(1, "dsm2_model: +params=FILE is required");
     read_params(path);
@@ -295,6 +297,15 @@ module dsm2_model (
     tone_v = number_plusarg("tone_v", 0.0);
     tone_hz = number_plusarg("tone_hz", 0.0);
     ripple_v = number_plusarg("ripple_v", 0.0);
+
+    // another input for the first cycles after reset, to drive the loop into overload
+    overload_v = number_plusarg("overload_v", 0.0);
+    overload_tone_v = number_plusarg("overload_tone_v", 0.0);
+    if ($value$plusargs("overload_cycles=%d", count)) begin
+      if (count < 0) $fatal(1, "dsm2_model: +overload_cycles must not be negative");
+      overload_cycles = longint'(count);
+    end
+
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     state = longint'(seed);
     ready = 1;
@@ -305,7 +316,9 @@ module dsm2_model (
     real x, vref, y, u1, u2, next1;
     y = v2 + comp_offset_v >= 0.0 ? 1.0 : -1.0;
     vref = ref_v + (cycle % 2 == 0 ? ripple_v : -ripple_v);
-    x = vin_v + tone_v * $sin(2.0 * PI * tone_hz * real'(cycle) / clock_hz);
+    if (cycle < overload_cycles)
+      x = overload_v + overload_tone_v * $sin(2.0 * PI * tone_hz * real'(cycle) / clock_hz);
+    else x = vin_v + tone_v * $sin(2.0 * PI * tone_hz * real'(cycle) / clock_hz);
     u1 = x + offset_v[0] + input_noise() - y * vref;
     u2 = v1 + offset_v[1] - y * vref;
     next1 = integrate(0, v1, u1);

@@ -82,10 +82,12 @@ def plusarg(name, value):
     return f"+{name}={value!r}"
 
 
-def run(params, folder, cycles, vin_v=0.0, tone_v=0.0, tone_hz=0.0, ripple_v=0.0, seed=1):
+def run(params, folder, cycles, vin_v=0.0, tone_v=0.0, tone_hz=0.0, ripple_v=0.0, seed=1,
+        overload_cycles=0, overload_v=0.0, overload_tone_v=0.0):
     """Decisions (0 or 1) of the model for the cycles after reset, first decision first.
 
-    params is a parameter file or a dict of values, which is written into folder.
+    params is a parameter file or a dict of values, which is written into folder. For the first
+    overload_cycles the input is overload_v plus a tone of overload_tone_v at tone_hz instead.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -98,13 +100,16 @@ def run(params, folder, cycles, vin_v=0.0, tone_v=0.0, tone_hz=0.0, ripple_v=0.0
         raise MeasurementError(f"cycles must be a positive whole number, got {cycles}")
     if int(seed) != seed:
         raise MeasurementError(f"seed must be a whole number, got {seed}")
+    if int(overload_cycles) != overload_cycles or overload_cycles < 0:
+        raise MeasurementError(f"overload_cycles must be a whole number, got {overload_cycles}")
 
     image = compile_model(folder)
     bits_path = folder / "bits.txt"
     bits_path.unlink(missing_ok=True)
     command = ["vvp", "-N", image.name, f"+params={path}", f"+bits={bits_path.name}", f"+cycles={int(cycles)}",
                plusarg("vin_v", vin_v), plusarg("tone_v", tone_v), plusarg("tone_hz", tone_hz),
-               plusarg("ripple_v", ripple_v), f"+seed={int(seed)}"]
+               plusarg("ripple_v", ripple_v), f"+seed={int(seed)}", f"+overload_cycles={int(overload_cycles)}",
+               plusarg("overload_v", overload_v), plusarg("overload_tone_v", overload_tone_v)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "model.log").write_text(log)

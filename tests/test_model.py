@@ -274,6 +274,11 @@ class Loop(Folder):
                          self.folder, 4096, vin_v=0.5)
         self.assertAlmostEqual(mean(bits), 0.0, delta=0.002)
 
+    def test_overload_input_comes_first(self):
+        bits = model.run(model.IDEAL, self.folder, 3000, vin_v=0.2, overload_cycles=1000, overload_v=-0.5)
+        self.assertAlmostEqual(mean(bits[200:1000]), -0.5, delta=0.005)
+        self.assertAlmostEqual(mean(bits[1200:3000]), 0.2, delta=0.005)
+
     def test_ripple_moves_the_bits(self):
         clean = model.run(model.IDEAL, self.folder, 4000, vin_v=0.2)
         self.assertNotEqual(model.run(model.IDEAL, self.folder, 4000, vin_v=0.2, ripple_v=1e-3), clean)
