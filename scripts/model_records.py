@@ -24,7 +24,7 @@ SEED = 1
 
 LEVELS_DBFS = [-80, -75, -70, -65, -60, -55, -50, -45, -40, -35, -30, -25, -20, -15, -10, TONE_DBFS, -5, -4, -3, -2,
                -1, 0]
-DC_INPUTS_V = [round(-1.0 + 0.05 * k, 2) for k in range(41)] + [-0.98, 0.98]
+DC_INPUTS_V = [round(-1.0 + 0.05 * k, 2) for k in range(41)] + [-0.99, -0.98, -0.97, -0.96, 0.96, 0.97, 0.98, 0.99]
 DC_SETTLING_BITS = 512
 DC_BITS = 2 ** 15
 
@@ -96,8 +96,13 @@ def dc_task(label, params, folder, vin_v):
         bits = model.run(params, folder, DC_SETTLING_BITS + DC_BITS, vin_v=vin_v, seed=SEED)[DC_SETTLING_BITS:]
         decoded = (2 * sum(bits) / len(bits) - 1) * bitstream.FULL_SCALE_V
         error = (decoded - vin_v) / bitstream.FULL_SCALE_V * 100
-        row.update(decoded_v=f"{decoded:.6f}", error_pct_fs=f"{error:.4f}",
-                   status="ok" if abs(error) <= 0.6 else "error over 0.6% FS")
+        if len(set(bits)) == 1:
+            status = "saturated, every bit the same"
+        elif abs(error) > 0.6:
+            status = "error over 0.6% FS"
+        else:
+            status = "ok"
+        row.update(decoded_v=f"{decoded:.6f}", error_pct_fs=f"{error:.4f}", status=status)
     except MeasurementError as error:
         row.update(decoded_v="", error_pct_fs="", status=f"failed: {error}")
     return row

@@ -53,6 +53,10 @@ class DcTransfer(unittest.TestCase):
                 self.assertAlmostEqual(float(row["error_pct_fs"]), expected, delta=0.02)
                 self.assertEqual(row["status"], "ok" if abs(expected) <= 0.6 else "error over 0.6% FS")
 
+    def test_saturation_is_marked(self):
+        row = model_records.dc_task("ideal", model.IDEAL, self.folder / "run", 1.0)
+        self.assertEqual(row["status"], "saturated, every bit the same")
+
     def test_failed_run_is_a_row(self):
         row = model_records.dc_task("absent", self.folder / "absent.params", self.folder / "run", 0.1)
         self.assertTrue(row["status"].startswith("failed"))
