@@ -119,7 +119,8 @@ from block simulations.
      - 0
      - input X plus a sine of A at tone_hz for the first N cycles after reset
 
-model/model_top.sv is the standalone testbench. It clocks the model at clock_hz, holds reset for two
+A testbench can wait for ``ready``, which the model sets once the parameters are read, and then take
+``clock_hz`` from the instance. model/model_top.sv is the standalone testbench. It clocks the model at clock_hz, holds reset for two
 cycles and writes the decision read at each falling edge to +bits=FILE, one a line, for +cycles=N
 cycles.
 
@@ -158,7 +159,9 @@ scripts/model_records.py runs the tone (``make model PARAMS=file``) and the reco
      - 81.88
      - -90.09
 
-A noise-limited SNDR from one record scatters by about ±1 dB from seed to seed.
+A noise-limited SNDR from one record scatters by about ±1 dB from seed to seed. With integ1_gain at
+1.0, as a Ci of three units instead of six gives, the SNDR falls to 45.7 dB on the ideal file and
+25.2 dB on the estimate.
 
 Records
 -------
