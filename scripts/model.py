@@ -88,6 +88,7 @@ def run(params, folder, cycles, vin_v=0.0, tone_v=0.0, tone_hz=0.0, ripple_v=0.0
 
     params is a parameter file or a dict of values, which is written into folder. For the first
     overload_cycles the input is overload_v plus a tone of overload_tone_v at tone_hz instead.
+    Runs that overlap in time need folders of their own, since the image and the bit file are shared.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
