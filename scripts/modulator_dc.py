@@ -3,7 +3,9 @@ import sys
 import time
 
 import bitstream
+import model
 from dsm2sim import CLOCK_PERIOD, FIRST_EDGE, Run, from_environment
+from model_params import corner_params
 
 RESET_CYCLES = 2
 FIRST_DECISION = RESET_CYCLES + 1
@@ -35,8 +37,21 @@ def run_bits(vin, dvdd, cycles):
     return bits, seconds / (stop / CLOCK_PERIOD)
 
 
+def model_agreement(model_mean, transistor_mean):
+    """Distance of the model's decoded mean from the transistors', in percent of full scale."""
+    return abs(model_mean - transistor_mean) * 100
+
+
 def main():
     vin, dvdd = settings()
+
+    # block runs for what a DC mean depends on, and the model on the same input
+    values, path, block_seconds = corner_params("dc")
+    start = time.monotonic()
+    model_bits = model.run(path, path.parent / "model_dc", BITS, vin_v=vin)
+    model_mean = bitstream.sinc2_mean(model_bits)
+    model_seconds = time.monotonic() - start
+
     bits, seconds_per_cycle = run_bits(vin, dvdd, BITS)
     mean = bitstream.sinc2_mean(bits)
     print(f"seconds_per_cycle = {seconds_per_cycle:.3f}")
@@ -44,6 +59,14 @@ def main():
     print(f"ones_fraction = {sum(bits) / len(bits):.6f}")
     print(f"bit_mean = {mean:.6f}")
     print(f"err_pct_fs = {bitstream.error_pct_fs(mean, vin):.4f}")
+
+    for name in model.NAMES:
+        print(f"{name} = {values[name]:.6g}")
+    print(f"model_bitstream: {''.join(map(str, model_bits))}")
+    print(f"model_bit_mean = {model_mean:.6f}")
+    print(f"model_agree_pct_fs = {model_agreement(model_mean, mean):.4f}")
+    print(f"block_seconds = {block_seconds:.1f}")
+    print(f"model_seconds = {model_seconds:.1f}")
 
 
 if __name__ == "__main__":
