@@ -77,8 +77,8 @@ signoff: netlist layout extracted
 
 test: unit signoff
 
-# whole modulator at typical on one DC input. The row model_agree of the same bench has no model
-# yet, so signoff exits with an error after printing the figures, and make ignores it here.
+# whole modulator at typical on one DC input, with the model on the same input. signoff exits with an
+# error when a row of the run is missed, after printing the figures, and make ignores it here.
 run: netlist layout extracted
 	-signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=$(VIN)
 
