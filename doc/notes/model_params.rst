@@ -80,6 +80,31 @@ The comparator offset is 0.096 mV. The noise powers are 4.32e-11 V² (kT/C), 5.2
 
 The model gave sndr_db = 83.73 and ref_tone_dbfs = -84.42 at tt. The first meets the 78 dB row and misses the 84 dB stretch row by 0.27 dB. The reference-ripple figure misses its -90 dBFS stretch row.
 
+Agreement with the transistors
+------------------------------
+
+modulator_dc runs the dc set before its transistor run and then the model for the same 288 decisions at the same input. ``signoff sim signoff/modulator.toml modulator_dc --corner tt --at vin=0.05`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - bit_mean (transistors)
+     - 0.050145
+   * - model_bit_mean
+     - 0.050024
+   * - model_agree_pct_fs
+     - 0.0121
+   * - err_pct_fs
+     - 0.0145
+   * - block_seconds
+     - 65.4
+   * - seconds_per_cycle
+     - 8.164
+
+The whole bench took 40.8 min with one other simulation beside it. The model's decisions follow the transistors' one cycle early: decision k + 1 of the model equals decision k of the transistors for all but 8 of the 287 pairs. The alignment of the first decision after reset in the model and in the transistor bench differs by one cycle, which moves a sinc2-weighted mean by a few parts in 10^5 of full scale.
+
 Model fault
 -----------
 
