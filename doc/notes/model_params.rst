@@ -103,7 +103,7 @@ modulator_dc runs the dc set before its transistor run and then the model for th
    * - seconds_per_cycle
      - 8.164
 
-The whole bench took 40.8 min with one other simulation beside it. The model's decisions follow the transistors' one cycle early: decision k + 1 of the model equals decision k of the transistors for all but 8 of the 287 pairs. The alignment of the first decision after reset in the model and in the transistor bench differs by one cycle, which moves a sinc2-weighted mean by a few parts in 10^5 of full scale.
+The whole bench took 40.8 min with one other simulation beside it. The model's list of decisions starts one decision earlier than the transistor bench's: decision k + 1 of the model equals decision k of the transistors for all but 8 of the 287 pairs. The first model decision is taken from v2 = 0 and is 1. A shift of one decision moves a sinc2-weighted mean by a few parts in 10^5 of full scale, so the agreement row is not affected at this input, but the two benches count the first decision after reset differently.
 
 Model fault
 -----------
