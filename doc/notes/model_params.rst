@@ -43,7 +43,7 @@ The time constant is a least-squares line through the logarithm of the settling 
 Results at tt
 -------------
 
-Run with ``signoff sim signoff/modulator.toml model_sndr --corner tt``. The block runs took 62 s (integrators 46 s, comparator 15 s, amplifiers 3 s each, noise under 1 s) and the two model runs 32 s.
+Run with ``signoff sim signoff/modulator.toml model_sndr --corner tt``. The block runs took 64 s (integrators 41 s, comparator 17 s, amplifiers 2 to 3 s each, noise 1 s) and the two model runs 24 s.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ Run with ``signoff sim signoff/modulator.toml model_sndr --corner tt``. The bloc
 
 The comparator offset is 0.096 mV. The noise powers are 4.32e-11 V² (kT/C), 5.20e-11 V² (OTA1 thermal) and 1.05e-10 V² (OTA1 flicker). The offsets are systematic only, since these runs have no mismatch.
 
-The model gave sndr_db = 83.73 and ref_tone_dbfs = -84.42 at tt. The first meets the 78 dB row and misses the 84 dB stretch row by 0.27 dB. The reference-ripple figure misses its -90 dBFS stretch row.
+The model gave sndr_db = 83.73 and ref_tone_dbfs = -84.57 at tt. The first meets the 78 dB row and misses the 84 dB stretch row by 0.27 dB. The reference-ripple figure misses its -90 dBFS stretch row.
 
 Agreement with the transistors
 ------------------------------
