@@ -217,7 +217,7 @@ def settling_window(p2_fall, p2d_rise):
 
 # simulation
 
-def simulate(folder, name, header, netlist, body, vectors=()):
+def simulate(folder, name, header, netlist, body):
     """Run one deck made of the corner's header, the netlist and a body; return its log."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -239,7 +239,9 @@ def body(path, amplifier=None):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    text = text.split("\n", 1)[1]
+    title, _, text = text.partition("\n")
+    if not text.strip():
+        raise MeasurementError(f"{path} holds no more than a title line")
     if amplifier is not None:
         if "AMPLIFIER" not in text:
             raise MeasurementError(f"{path} has no AMPLIFIER to replace")
