@@ -239,7 +239,7 @@ def body(path, amplifier=None):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from None
-    title, _, text = text.partition("\n")
+    text = text.partition("\n")[2]
     if not text.strip():
         raise MeasurementError(f"{path} holds no more than a title line")
     if amplifier is not None:
