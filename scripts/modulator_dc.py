@@ -48,7 +48,9 @@ def main():
     # block runs for what a DC mean depends on, and the model on the same input
     values, path, block_seconds = corner_params("dc")
     start = time.monotonic()
-    model_bits = model.run(path, path.parent / "model_dc", BITS, vin_v=vin)
+    # the model decides once from the cleared integrators before the circuit's first read decision,
+    # so its bitstream is one bit ahead of the transistors' and that bit is dropped
+    model_bits = model.run(path, path.parent / "model_dc", BITS + 1, vin_v=vin)[1:]
     model_mean = bitstream.sinc2_mean(model_bits)
     model_seconds = time.monotonic() - start
 
