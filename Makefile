@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
 .PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place decim-lint decim-tb decim-flow model \
-	model-records model-plots clean
+	model-records model-plots figures corner-records clean
 
 all: netlist
 
@@ -129,6 +129,31 @@ model-records:
 # datasheet figures from the records and a -6 dBFS run on PARAMS
 model-plots:
 	python3 scripts/plot_model.py --params $(PARAMS) --records doc/records --out doc --work build/model/plots
+
+# datasheet tables and plots from one whole sign-off run (make test, or the build folder of a clean
+# clone's .ci/run): RUN is its build folder, RUN_NAME names it in the generated files, and the
+# long records take model_sndr's parameters at tt and at WORST
+RUN ?= build
+RUN_NAME ?= $(error RUN_NAME names the run, for example RUN_NAME="the clean-clone CI run of commit 1234567")
+WORST ?= ss_hot
+CORNERS := tt ss_hot ss_cold ff_cold
+figures:
+	python3 scripts/figures_table.py --run "$(RUN_NAME)" --values $(RUN)/signoff/modulator/spec/values.csv \
+	  $(RUN)/signoff/integ1/spec/values.csv --rows signoff/modulator.limits.toml signoff/integ1.limits.toml \
+	  signoff/modulator.toml --rst doc/figures.rst
+	python3 scripts/figures_table.py --run "$(RUN_NAME)" --values $(RUN)/signoff/modulator/spec/values.csv \
+	  $(RUN)/signoff/integ1/spec/values.csv --rows signoff/modulator.limits.toml --readme README.md
+	cd scripts && python3 params_table.py --run "$(RUN_NAME)" --out ../doc/model_params.rst \
+	  $(foreach corner,$(CORNERS),$(corner)=$(abspath $(RUN))/signoff/modulator/spec/model_sndr/$(corner)/model.params)
+	cd scripts && python3 plot_dc_error.py $(abspath $(RUN))/signoff/modulator/spec/values.csv ../doc/dc_error.png \
+	  --run "$(RUN_NAME)"
+
+corner-records:
+	mkdir -p build/model/params
+	cp $(RUN)/signoff/modulator/spec/model_sndr/tt/model.params build/model/params/tt.params
+	cp $(RUN)/signoff/modulator/spec/model_sndr/$(WORST)/model.params build/model/params/$(WORST).params
+	$(MAKE) model-records PARAMS_TT=build/model/params/tt.params PARAMS_WORST=build/model/params/$(WORST).params
+	$(MAKE) model-plots PARAMS=build/model/params/$(WORST).params
 
 clean:
 	rm -rf build

@@ -116,7 +116,7 @@ settles within 40 ns of that edge and holds its value for the whole cycle. The d
 on the falling edge of clkd, half a cycle after bs changes. While rst_n is low, bs is 0, and it stays
 0 until the first decision after rst_n rises, so the decimator never sees an unknown value.
 
-.. include:: decimator_section.rst
+.. include:: decimator.rst
 
 Figures
 -------
@@ -131,4 +131,91 @@ that come from .noise (the OTA1 noise rows) are estimates for a clocked circuit.
 
 .. include:: figures.rst
 
-.. include:: datasheet_model.rst
+Usable input range
+------------------
+
+The usable input range is measured on the model, because records this long cannot run on
+transistors. The model takes its parameters from the block runs of model_sndr at tt and at ss_hot,
+the corner of the least SNDR, in the clean-clone CI run of commit 6dce352
+(``make corner-records RUN=... WORST=ss_hot``). The transistor runs hold the three locked DC inputs
+from -0.6 to 0.7 V, where model and transistors agree within the model_agree row of the figures.
+
+For a sine at 1 kHz the SNDR is 78 dB or more from -6 dBFS up to -2 dBFS at both corners and peaks
+near -4 dBFS. At -1 dBFS it falls to 79.2 dB at tt and 77.6 dB at ss_hot, and at 0 dBFS the loop
+overloads (43.7 dB). The usable range for an AC input is therefore up to -2 dBFS (0.79 V peak,
+differential). For DC inputs the decoded mean stays within 0.033% FS of the input from -1.0 to
++1.0 V at both corners, because the measured swing limits of both integrators (±2.6 V differential at
+ss_hot) are not reached. After 4096 cycles of +1.2 V, -1.2 V or a 1.5 V sine, the loop tracks a
+-6 dBFS tone again from the first cycle after the overload (the overload record).
+
+.. list-table:: Records of the model (doc/records, ``make corner-records``)
+   :header-rows: 1
+
+   * - record
+     - tt
+     - ss_hot
+   * - SNDR at -6 dBFS
+     - 83.7 dB
+     - 82.9 dB
+   * - peak SNDR
+     - 84.7 dB at -4 dBFS
+     - 84.3 dB at -4 dBFS
+   * - SNDR at -1 dBFS and at 0 dBFS
+     - 79.2 dB, 43.7 dB
+     - 77.6 dB, 43.7 dB
+   * - largest DC error from -1.0 to +1.0 V
+     - 0.032% FS
+     - 0.033% FS
+   * - cycles to recover after overload (±1.2 V DC, 1.5 V sine)
+     - 0
+     - 0
+
+.. figure:: model_spectrum.png
+   :width: 100%
+
+   Spectrum of the model for a -6 dBFS, 1 kHz tone at ss_hot, 2^16 bits, on the parameters that
+   model_sndr took at that corner in the clean-clone CI run of commit 6dce352.
+
+.. figure:: model_sndr.png
+   :width: 100%
+
+   SNDR of the model in 8 kHz against the input level, at tt and at ss_hot, on the same
+   parameters (doc/records/sndr_level.csv).
+
+.. figure:: dc_error.png
+   :width: 100%
+
+   Error of the sinc2-weighted mean of 256 bits on transistors (extracted integrator 1, the other
+   blocks schematic) at the three locked inputs, every corner, from the clean-clone CI run of commit 6dce352.
+
+Model
+-----
+
+The real-number SystemVerilog model (model/dsm2_model.sv, doc/model.rst) runs the loop one clock
+period at a time with each integrator's finite gain, settling, slew, clipping and offset, the
+comparator's offset, and the kT/C, white and flicker noise of integrator 1 as seeded samples. Every
+parameter is taken at the corner from block simulations on the same netlists as the other benches
+(doc/notes/model_params.rst): the amplifiers' gain over the swing, swing limits and offsets, the
+step of each integrator for Cs/Ci, its time constant, slew rate and settling window, the
+comparator's offset, and OTA1's noise from .noise. modulator_dc compares the model with the
+transistors on the sinc2-weighted mean at each corner and input (model_agree). The parameters of
+the clean-clone CI run of commit 6dce352 are:
+
+.. include:: model_params.rst
+
+OTA1's input-referred flicker noise, the largest noise term, is 12.4 µV rms from 31.25 Hz to 8 kHz at ss_hot (8.3 to 10.3 µV at the other corners), from the .noise analysis that model_sndr runs at each corner in the same run (noise_flicker_inband_v2 in the table above). OTA1's input offset
+from mismatch is the ota1_offset row of the figures (three sigma of 30 samples, extracted). It adds
+directly to the input, so it is the main part of the untrimmed DC offset of the converter.
+
+Layout
+------
+
+Integrator 1 (ota1 with its CMFB, the sc1 switches and the 1 pF unit capacitors of Cs and Ci in a
+common-centroid array with dummies) is drawn by layout/integ1.tcl in Magic. In the clean-clone CI run of commit 6dce352 the cell
+had no DRC violation, LVS matched 75 devices and 29 ports, extraction found 2294 fF of wiring
+capacitance, and the cell covers 110,413 µm².
+
+.. figure:: integ1_layout.png
+   :width: 100%
+
+   Layout of integ1, drawn by layout/integ1.tcl (scripts/layout_png.py).

@@ -1,5 +1,5 @@
 Decimator
-=========
+---------
 
 sinc3_decimator (rtl/sinc3_decimator.sv) turns the modulator's bitstream into 16 kS/s words. It is a
 third-order Hogenauer filter with a decimation ratio of 128: three integrators run at the bit rate and
@@ -7,7 +7,7 @@ three combs with a differential delay of one run at fs/128. It is built from sg1
 runs on dvdd from clkd, the copy of the modulator clock that outbuf drives.
 
 Operation
----------
+~~~~~~~~~
 
 bs changes about 40 ns after clkd rises and holds for the rest of the cycle, so it is taken on the
 falling edge of clkd into a register of its own. Every other register is clocked on the rising edge.
@@ -50,7 +50,7 @@ until the next strobe.
      - high for one clkd cycle in every 128 (16 kHz), while data holds a new word
 
 Output format
--------------
+~~~~~~~~~~~~~
 
 A word is the sum of the last 382 bits, weighted by the sinc3 impulse response, which is three
 128-tap boxcars convolved. The weights sum to 2^21. With a differential reference ref_v, the
@@ -73,7 +73,7 @@ differential input that a word stands for is ref_v (data - 2^20) / 2^20.
      - 2^21 = 2097152
 
 Latency
--------
+~~~~~~~
 
 Cycles are counted in rising edges of clkd, from the edge at which the modulator makes a decision
 (edge 0) or from the release of rst_n (the first edge after it is edge 1). A decision is on bs 40 ns
@@ -110,7 +110,7 @@ the reset state or part of the old input. The first three words after reset are 
 partial sums, and the fourth is the first complete one.
 
 Reset
------
+~~~~~
 
 rst_n clears the synchroniser at once and, through it, every register, so data and valid are 0 from
 the moment rst_n falls. After rst_n rises, the synchroniser holds the filter in reset for two more
@@ -118,7 +118,7 @@ rising edges of clkd. The modulator's own reset holds bs at 0 until its first de
 level reaches the filter in either order of the two resets.
 
 Verification
-------------
+~~~~~~~~~~~~
 
 decim_tb (scripts/decim_tb.py, tb/decim_tb.sv) runs the decimator behind the real-number model of the
 modulator with its ideal parameters. The testbench keeps every bit that the decimator takes and, at
@@ -185,35 +185,11 @@ router's violations and the worst setup and hold slack over both corners.
      - 0.95 early, 1.05 late
 
 Results
--------
+~~~~~~~
 
-.. list-table:: Results at typical (signoff sim signoff/modulator.toml BENCH --corner tt)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Limit
-   * - decim_tb.failures
-     - 0
-     - 0
-   * - decim_tb.unknown_outputs
-     - 0
-     - 0
-   * - decim_tb.lint_warnings
-     - 0
-     - 0
-   * - decim_flow.route_violations
-     - 0
-     - 0
-   * - decim_flow.setup_slack_ns (fast, 19.591 ns slow)
-     - 19.548
-     - 0
-   * - decim_flow.hold_slack_ns (fast, 0.367 ns slow)
-     - 0.121
-     - 0
-
-The worst setup slack is that of the 20 ns bound on rst_n. The worst register-to-register path, from
-the falling-edge register of bs to integrator 1, has half a period and about 240 ns of slack at the slow
+The figures are in the datasheet's figures table (rows decim_bench, decim_reset, decim_route,
+decim_setup, decim_hold and decim_lint). The worst setup slack is that of the 20 ns bound on rst_n.
+In a run of decim_flow by ``signoff sim``, the worst register-to-register path, from the falling-edge register of bs to integrator 1, has half a period and about 240 ns of slack at the slow
 corner. The hold slack lies just above the 0.1 ns margin that the flow repairs to, with one hold buffer
-inserted after the clock tree. The routed block holds 1393 cells (20851 um2 of cell area, 37% of the
+inserted after the clock tree. The routed block held 1393 cells (20851 um2 of cell area, 37% of the
 core) on a die of 75702 um2. decim_tb takes about 30 s and decim_flow about 5 CPU minutes.

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - A halved OTA1 tail moves the model's SNDR only from about 84 to 82.6 dB, so as a model fault it would not fail model_sndr.
      - serious
      - The model fault is Ci of integrator 1 built from three of its six units, which the model reads from the netlist. A halved tail belongs to integ1_settle.
-     - the model fault, planted with the model (pending until then)
+     - the fault tests/faults/integ1_ci_three_units.patch (schematic and layout alike), which must fail model_sndr at every corner in CI
    * - R4
      - With the switches frozen, the CMFB control node and the summing nodes have no DC path, and ngspice falls back to a transient operating point with the OTA at a rail.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - The decimator had no clock or reset of its own on dvdd and could take an unknown bitstream value before the first decision.
      - moderate
      - outbuf also gives clkd on dvdd, the decimator has its own reset, and bs is 0 during reset and until the first decision.
-     - comp holds y at 0 during reset; decim_reset and decim_tb come with the decimator (pending)
+     - comp holds y at 0 during reset; decim_reset (X or Z on any output after reset, Icarus) and decim_tb, whose reset case releases the decimator and the model apart
    * - R10
      - The reference source impedance was not budgeted. The shared Cs draws about 3 uA a pin, and 2 kohm would break the model agreement.
      - moderate
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - The usable input range was not stated, and without clipping in the model the loop never recovers from overload.
      - moderate
      - Full scale is the 1.0 V amplitude. The model clips both integrators, and the datasheet gives the measured range.
-     - model_sndr and the overload case of the model (pending)
+     - model_sndr, and the overload and DC-transfer records of the model (make corner-records, doc/records), which give the datasheet's usable range. The ideal loop without clipping did recover in these records, in 500 to 600 cycles
    * - R12
      - The non-overlap gap spreads about two times between ff_cold and ss_hot, output swing was checked only cold, and OTA thermal noise was taken equal to the switch noise.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - OTA1 flicker noise is 2.4 times the 5 uV first budgeted, and the noise estimate was not yet a bench.
      - moderate
      - The .noise bench gives kT/C, sampled thermal and flicker noise in band and their SNR for a -6 dBFS tone.
-     - ota1_noise (rows ota1_noise_snr, ota1_noise_cm, ota1_noise_thermal)
+     - ota1_noise (rows ota1_noise_snr, ota1_noise_cm, ota1_noise_thermal), and model_sndr, which runs the same analysis at its corner and takes the flicker and thermal powers
    * - T5
      - The loop margins were measured with the outputs at vcm only, where the cascodes have most headroom.
      - moderate
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - Whole-modulator runs at plus and minus 0.9 V clip integrator 2 near the rails, which the model must follow.
      - note
      - None for the circuit. The model takes its swing limits from the block runs.
-     - model_agree and the datasheet's usable input range, which come with the model (pending)
+     - model_agree at every corner and locked input, and the DC-transfer record of the model from -1 to +1 V
    * - U1
      - Once integ1 is a listed cell, a deck that still includes spice/integ1.spice holds two definitions, and an ``.ic`` on an inner node of the hand-written hierarchy names no node of the flat extracted netlist.
      - serious
@@ -135,10 +135,20 @@ The plan was reviewed before design work by reading and hand calculation, with s
    * - U4
      - Configurations run one after another and extracted runs are slower, which takes CI toward its 120-minute limit.
      - serious
-     - The configurations run side by side. The extracted netlists have their parallel fingers merged, which brings a clock cycle from 10.8 s back to 4.8 s. The model's block runs come with the model.
+     - The configurations run side by side. The extracted netlists have their parallel fingers merged, which brings a clock cycle from 10.8 s back to 4.8 s. modulator_dc runs only the block runs that a DC mean depends on (amplifier gains, swing limits and offsets, the integrator steps for Cs/Ci, the comparator's offset), about 65 s at tt, and leaves noise, slew and bandwidth to model_sndr.
      - the timing runs (make time-run) and the clean-clone wall time in the README
    * - U5
      - Each order holds more work than one session of runs.
      - serious
      - The parts land in order and what is not done stays on the list of open items.
      - signoff/pending
+   * - U6
+     - A 22-bit signed word cannot hold +2^21, which an all-ones window gives with bs taken as plus and minus 1.
+     - moderate
+     - The decimator takes bs as 0 and 1, and its 22-bit word is unsigned, 0 to 2^21.
+     - decim_tb's cases with bs held at 1 and at 0, which must end at exactly 2^21 and 0
+   * - U7
+     - Ripple at fs/2 on the reference moves the bitstream's tones near fs/2 onto the signal's own harmonic bins, which a tone search that skips harmonics never reads.
+     - moderate
+     - ref_tone_dbfs subtracts the complex spectrum of the same run without ripple (same input and seed) bin by bin and takes the largest in-band lobe of the difference, harmonic bins included.
+     - model_sndr's ref_tone_dbfs, and the tests of scripts/spectrum.py

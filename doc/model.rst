@@ -170,15 +170,15 @@ Records
 dc_transfer.csv and overload.csv, each labelled with the stem of its parameter file. A point whose
 run fails is a row that says so, and the command then exits non-zero. ``make model-plots
 PARAMS=file`` draws doc/model_spectrum.png from a -6 dBFS run and doc/model_sndr.png from the
-records. The committed records come from the ideal and estimate files, since the block simulations
-that give the parameters per corner were not run for them.
+records. The committed records come from the parameters that model_sndr took at tt and at ss_hot in the
+clean-clone CI run of commit 6dce352 (``make corner-records``), and the datasheet quotes them.
 
 The DC transfer is the mean of 2^15 bits after 512 settling bits. Overload recovery drives the loop
 for 4096 cycles and then applies the -6 dBFS tone. It is the first cycle after the overload from
 which every 256-bit sinc2 mean of the bits agrees within 0.1% FS with the run that had no overload
 (two seeds of the same tone differ by under 0.05% FS through this filter).
 
-.. list-table:: Records
+.. list-table:: Records of an earlier run of the same target on the ideal and estimate files
    :header-rows: 1
 
    * - Figure

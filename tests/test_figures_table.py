@@ -33,6 +33,29 @@ class FiguresTableTest(unittest.TestCase):
         self.assertEqual(figures.worst(spec, [low, high]), low)
         self.assertEqual(figures.worst(spec, [high, low]), low)
 
+    def test_worst_of_a_negative_max_row(self):
+        spec = {"name": "tones", "figure": "model_sndr.ref_tone_dbfs", "max": -90}
+        low, high = ("tones", "tt", -87.4, "dBFS", "x"), ("tones", "ss_hot", -84.6, "dBFS", "x")
+        self.assertEqual(figures.worst(spec, [low, high]), high)
+        self.assertEqual(figures.worst(spec, [high, low]), high)
+
+    def test_worst_of_a_three_sigma_row_counts_magnitude(self):
+        spec = {"name": "offset", "figure": "ota1_offset.offset_mv", "max": 5, "statistic": "3sigma"}
+        low, high = ("offset", "tt", -4.8, "mV", "x"), ("offset", "tt", 4.5, "mV", "x")
+        self.assertEqual(figures.worst(spec, [low, high]), low)
+        self.assertEqual(figures.worst(spec, [high, low]), low)
+
+    def test_extracted_cells_are_read_from_the_run(self):
+        folder = self.path / "spec" / "ota1_ac" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench ota1_ac\n* ota1, extracted by the project\n* bias\n")
+        cells = figures.extracted_cells([self.path / "spec"])
+        self.assertEqual(cells, {"ota1_ac": {"ota1"}})
+        spec = {"name": "gain", "figure": "ota1_ac.gain_min_db", "min": 60}
+        self.assertEqual(figures.source_text(spec, cells), "extracted ota1, other blocks schematic")
+        spec = {"name": "gap", "figure": "clkgen_timing.gap_min_ns", "min": 5}
+        self.assertEqual(figures.source_text(spec, cells), "schematic")
+
     def test_table_marks_unmet_and_not_run(self):
         specs = [{"name": "gain", "figure": "ota1_ac.gain_min_db", "min": 60, "unit": "dB"},
                  {"name": "sndr", "figure": "model_sndr.sndr_db", "min": 78, "unit": "dB"},
@@ -41,7 +64,7 @@ class FiguresTableTest(unittest.TestCase):
         lines = figures.table(specs, values)
         self.assertEqual(lines[0][2], "59.5")
         self.assertEqual(lines[0][-1], "unmet")
-        self.assertEqual(lines[1][5], "model")
+        self.assertTrue(lines[1][5].startswith("model"))
         self.assertEqual(lines[2][2], "not run")
 
     def test_values_are_read(self):
