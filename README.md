@@ -129,8 +129,9 @@ extracted integ1 (`make time-run CORNER=tt` and `CORNER=ss_cold`, ngspice on one
 had taken 10.8 s a cycle, so the simulated netlists merge parallel fingers (doc/notes/layout.rst). The
 two configurations run side by side. In the clean-clone `.ci/run` of commit 6dce352 the twelve
 modulator_dc runs took 6.3 to 7.0 s a cycle with eight runs side by side, in two waves, and the whole
-run took 69.8 minutes of wall time on 8 cores (4188 s), against the 30 minutes that CI aims at and
-under the 100 minutes allowed. The model's block runs add about 65 s to each modulator_dc run, and
+run took 69.8 minutes of wall time on 8 cores (4188 s). The clean-clone `.ci/run` of commit 8c93d0b,
+which added only the datasheet, the generated tables and the records, took 60.8 minutes (3648 s) with
+the same figures. Both are above the 30 minutes that CI aims at and under the 100 minutes allowed. The model's block runs add about 65 s to each modulator_dc run, and
 model_sndr, its fault and decim_flow run beside the transients. The bench `minutes` allow 7 s a cycle,
 twice over.
 
