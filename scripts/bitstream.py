@@ -9,8 +9,9 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file with one vector."""
+def read_wrdata(path, monotonic=True):
+    """Time (or sweep) and value columns of an ngspice wrdata file with one vector. A DC sweep may
+    run downwards, so monotonic=False lets it."""
     times, values = [], []
     try:
         with open(path) as file:
@@ -29,7 +30,7 @@ def read_wrdata(path):
             raise MeasurementError(f"{path}:{number}: not a number: {line!r}") from None
         if not (math.isfinite(time) and math.isfinite(value)):
             raise MeasurementError(f"{path}:{number}: not finite: {line!r}")
-        if times and time < times[-1]:
+        if monotonic and times and time < times[-1]:
             raise MeasurementError(f"{path}:{number}: time runs backwards")
         times.append(time)
         values.append(value)

@@ -86,26 +86,7 @@ def amplifier_gains(points, edge=EDGE_VOD):
 
 def read_sweep(path):
     """Sweep and value columns of an ngspice wrdata file with one vector, in either sweep direction."""
-    sweep, values = [], []
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            x, y = (float(word) for word in words)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: expected two numbers, got {line!r}") from None
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise MeasurementError(f"{path}:{number}: not finite: {line!r}")
-        sweep.append(x)
-        values.append(y)
-    if len(sweep) < 2:
-        raise MeasurementError(f"{path}: no sweep")
-    return sweep, values
+    return read_wrdata(path, monotonic=False)
 
 
 def clip_level(vod, vid, least_gain_db=CLIP_GAIN_DB):
