@@ -34,13 +34,15 @@ build/lvs/integ1.spice: spice/integ1.spice
 	grep -v '^xw_' $< > $@
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/integ1.gds lvs-netlist
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+layout: $(DRAWN:%=build/layout/%.gds) lvs-netlist
 
-# magic reads any stale .mag of a generated device from its folder, so the folder starts empty
-build/layout/integ1.gds: layout/integ1.tcl
-	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
-	@test -s $@
+# magic reads any stale .mag of a generated device from its folder, so each cell is drawn in an empty
+# folder of its own
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	cp build/layout/$*/$*.gds $@
 
 # Magic extracts every finger as a device of its own, which doubles the time of a whole-modulator
 # run, so the simulated netlists have each set of parallel fingers merged back into one device
