@@ -124,7 +124,8 @@ decim_tb (scripts/decim_tb.py, tb/decim_tb.sv) runs the decimator behind the rea
 modulator with its ideal parameters. The testbench keeps every bit that the decimator takes and, at
 each strobe, compares data with the direct convolution of the last 382 bits with the sinc3 impulse
 response, with the latency above. It also counts as a mismatch a strobe that is not 128 cycles after
-the last one, a gap of more than 131 cycles without one, and a change of data without a strobe. The
+the last one, a gap of more than 131 cycles without one, a change of data without a strobe, and
+a first strobe after a release of rst_n that does not come exactly on the 130th rising edge of clkd. The
 reference restarts from zeros when rst_n falls and follows the synchroniser's two edges when it rises.
 
 .. list-table:: Testbench cases

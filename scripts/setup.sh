@@ -11,8 +11,20 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get install -y -q make coreutils python3 patch
 fi
 
-# plotting for the datasheet figures, from PyPI
-python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q 'matplotlib==3.9.2'
+# numpy for the measurements and matplotlib for the datasheet figures. Debian's own python3 refuses
+# pip (externally managed), so it takes Debian's packages; any other python3 takes them from PyPI.
+python_packages() {
+  local stdlib
+  stdlib=$(python3 -c 'import sysconfig; print(sysconfig.get_path("stdlib"))')
+  if [ -e "$stdlib/EXTERNALLY-MANAGED" ]; then
+    apt-get update -q
+    apt-get install -y -q python3-numpy python3-matplotlib
+  else
+    python3 -m pip install -q 'numpy>=1.24' 'matplotlib==3.9.2'
+  fi
+}
+python3 -c 'import numpy, matplotlib' 2>/dev/null || python_packages
+python3 -c 'import numpy, matplotlib'
 
 # the EDA tools and the PDK come with the machine image and have no package
 for tool in ngspice xschem magic signoff iverilog verilator yosys openroad; do

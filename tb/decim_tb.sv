@@ -9,6 +9,7 @@ module decim_tb;
   localparam int LATENCY = 3;
   localparam int HISTORY = TAPS + LATENCY;
   localparam int RELEASE_EDGES = 2;
+  localparam int FIRST_STROBE_EDGES = 130;
 
   logic clk = 1'b0;
   logic model_rst_n = 1'b0;
@@ -33,6 +34,8 @@ module decim_tb;
   bit history[HISTORY];
   int newest;
   int released;
+  int release_edges;
+  bit first_strobe_due;
   int gap;
   bit seen_word;
   logic [21:0] held_data;
@@ -96,6 +99,24 @@ module decim_tb;
     else if (released < RELEASE_EDGES) released <= released + 1;
 
   always @(negedge decim_rst_n) clear_reference();
+
+  // first strobe after each release, counted in rising edges of clkd
+  always @(posedge clk or negedge decim_rst_n)
+    if (!decim_rst_n) release_edges <= 0;
+    else release_edges <= release_edges + 1;
+
+  always @(posedge decim_rst_n) first_strobe_due = 1'b1;
+
+  always @(negedge clk) begin
+    if (decim_rst_n && first_strobe_due && (valid === 1'b1 || release_edges > FIRST_STROBE_EDGES)) begin
+      if (valid !== 1'b1 || release_edges != FIRST_STROBE_EDGES) begin
+        mismatches++;
+        $display("first strobe after release at edge %0d, not %0d, at %0t ns", release_edges,
+                 FIRST_STROBE_EDGES, $realtime);
+      end
+      first_strobe_due = 1'b0;
+    end
+  end
 
   // checks at every falling edge, then the bit that the decimator takes there
   always @(negedge clk) begin
