@@ -45,8 +45,9 @@ Switched-capacitor common-mode feedback
 
 Cs sized for kT/C at 105 C
    Cs of integrator 1 is 3 pF a side (Ci 6 pF), so the in-band kT/C noise of both phases and both
-   sides, 4kT/(Cs OSR), is 5.4e-11 V² at 105 C, 4.6 dB under the quantization noise of the ideal
-   loop. Integrator 2 (Cs 0.5 pF, Ci 1 pF) and the comparator are noise-shaped and are sized for
+   sides, 4kT/(Cs OSR), is 5.4e-11 V² at 105 C. The ideal loop leaves 4.0e-10 V² of quantization
+   noise in band for a -6 dBFS tone (84.97 dB, ``make model`` on model/params/ideal.params, run on the
+   model at commit 63ddada), so kT/C lies 8.7 dB under it. Integrator 2 (Cs 0.5 pF, Ci 1 pF) and the comparator are noise-shaped and are sized for
    settling and area.
 
 Capacitors are cap_cmim units of 1 pF, transistors are sg13_hv devices, and the switches are

@@ -39,13 +39,15 @@ Each integrator step follows the finite-gain and settling formulas of "Oversampl
 ΔΣ Modulators" (sections "finite op-amp gain" and "finite slew rate and bandwidth"). With g the
 integrator's gain and A the OTA gain at the present output:
 
-- A in dB falls from the mid value at 0 V to the edge value at ±1.4 V, quadratic in v / 1.4 V,
+- A in dB falls from the mid value at 0 V to the edge value at ±1.6 V, quadratic in v / 1.6 V,
   and goes on falling along the same curve beyond.
 - The target is t = (1 + A) / (1 + A + g) v + g A / (1 + A + g) u, and the step is d = t - v.
+- When the bottom plates move, the output first jumps the wrong way by j \|d\| (j is jump_ratio),
+  so the amplifier travels D = (1 + j) \|d\| from v - sign(d) j \|d\| to t.
 - With τ = 0 the output reaches t.
-- For \|d\| ≤ SR τ the settling is linear and leaves d exp(-Tw / τ) of the step.
-- Otherwise the output slews for t_slew = \|d\| / SR - τ and leaves SR τ exp(-(Tw - t_slew) / τ).
-  A window shorter than t_slew ends the step at v + sign(d) SR Tw.
+- For D ≤ SR τ the settling is linear and leaves sign(d) D exp(-Tw / τ) of the travel.
+- Otherwise the output slews for t_slew = D / SR - τ and leaves SR τ exp(-(Tw - t_slew) / τ).
+  A window shorter than t_slew ends the step at t - sign(d) (D - SR Tw).
 - The output is clipped to [out_min_v, out_max_v].
 
 The input noise of integrator 1 is the sum of white Gaussian samples and a flicker sample. The white
@@ -62,7 +64,7 @@ Parameter file
 The file holds one ``name = number`` line for each name below. ``#`` starts a comment and blank
 lines are allowed. A number is a decimal with an optional exponent (no nan or inf). A missing file,
 a missing, repeated or unknown name, a line of another form, and a value out of range (a gain, slew
-or window that is not positive, a negative τ or noise power, out_max_v not above out_min_v, a band
+or window that is not positive, a negative τ, jump ratio or noise power, out_max_v not above out_min_v, a band
 outside 31.25 Hz to clock_hz / 2) stop the model with ``$fatal``.
 
 .. list-table:: Parameters
@@ -75,13 +77,15 @@ outside 31.25 Hz to clock_hz / 2) stop the model with ``$fatal``.
    * - integ1_gain
      - Cs/Ci of integrator 1 (ideal 0.5)
    * - integ1_ota_gain_mid_db, integ1_ota_gain_edge_db
-     - OTA1 DC gain at 0 V and at ±1.4 V differential output
+     - OTA1 DC gain at 0 V and at ±1.6 V differential output
    * - integ1_tau_ns, integ1_slew_v_per_us, integ1_window_ns
      - settling time constant (0 settles fully), slew rate, settling window
    * - integ1_out_max_v, integ1_out_min_v
      - clipping levels
    * - integ1_offset_mv
      - OTA1 input offset, added to integrator 1's input
+   * - integ1_jump_ratio
+     - wrong-way jump of the output when the bottom plates move, over the step (0 for none)
    * - integ2\_...
      - the same for integrator 2
    * - comp_offset_mv
@@ -91,8 +95,9 @@ outside 31.25 Hz to clock_hz / 2) stop the model with ``$fatal``.
 
 model/params/ideal.params is the ideal loop. model/params/estimate.params holds hand-set estimates
 of the first cut (OTA gain 70 dB at mid swing and 66 dB at the edge, τ 15 ns, 50 V/µs, window
-215 ns, clipping ±1.6 V, offsets 1.5 mV and 2.8 mV, noise from the noise budget). It is not taken
-from block simulations.
+215 ns, clipping ±1.6 V, offsets 1.5 mV and 2.8 mV, noise from the noise budget, and wrong-way
+jumps of 0.93 and 0.63 of the step, near those of the ss_hot block runs). It is not taken from block
+simulations.
 
 .. list-table:: Plusargs
    :header-rows: 1
@@ -136,12 +141,20 @@ scripts/spectrum.py takes the bits as ±1 through a 4-term Blackman-Harris windo
 either side). ``sndr_db`` sums the tone's main lobe as signal and every other bin from bin 4 to
 band_hz as noise and distortion. 0 dBFS is a full-scale sine.
 
-``ref_tone_dbfs`` compares the run with 1 mV of fs/2 ripple against a run with the same input and
-seed and no ripple. The complex spectra are subtracted bin by bin, and the largest lobe of the
-difference in the band (outside the DC and signal lobes) is the reference tone. This catches the
-bitstream's tones near fs/2 that the ripple moves onto the signal's harmonic bins. A run with a DC
-input was not chosen, since it would miss the sidebands that the sine puts near fs/2. The two runs'
-quantization noise decorrelates, so the floor of the difference is about 3 dB above either run's.
+The reference ripple is judged on two kinds of run, each with 1 mV of fs/2 ripple. For the -6 dBFS
+tone, ``ref_tone_dbfs`` compares the run against one with the same input and seed and no ripple. The
+complex spectra are subtracted bin by bin, and the largest lobe of the difference in the band (outside
+the DC and signal lobes) is the reference tone. This catches the bitstream's tones near fs/2 that the
+ripple moves onto the signal's harmonic bins. The two runs' quantization noise decorrelates, so the
+floor of the difference is about 3 dB above either run's. For DC inputs, which are the channel's main
+use, ``dc_tone_dbfs`` takes the largest lobe of the rippled run itself from bin 8 to band_hz, since a
+DC run has no harmonics of its own. model_sndr runs 18 DC inputs from 0.5 mV to 0.9 V, six of them
+under 10 mV, and prints the worst of all as ref_tone_dbfs, with the tone's and the DC inputs' figures
+and the worst input beside it.
+
+model_sndr runs its 20 records of 2^16 bits on one Verilator image of the model, which takes about
+20 s to build and 0.2 s a run, where Icarus takes 17 s a run with noise. Both give the same bits for
+a seed.
 
 scripts/model_records.py runs the tone (``make model PARAMS=file``) and the records. Both take the
 -6 dBFS tone as 0.5 V at 1 kHz, 2^16 bits after 256 settling bits and seed 1.
@@ -156,8 +169,8 @@ scripts/model_records.py runs the tone (``make model PARAMS=file``) and the reco
      - 84.97
      - -85.42
    * - estimate
-     - 81.88
-     - -90.09
+     - 82.99
+     - -87.49
 
 A noise-limited SNDR from one record scatters by about ±1 dB from seed to seed. With integ1_gain at
 1.0, as a Ci of three units instead of six gives, the SNDR falls to 45.7 dB on the ideal file and
@@ -217,5 +230,8 @@ Reference ripple
 
 1 mV at fs/2 on the reference multiplies the bitstream by (-1)^n, which moves its large quantization
 noise near fs/2 into the band unshaped. The in-band floor rises broadly, not at one tone: SNDR falls
-from 85.0 to 70.0 dB with the ideal parameters and from 81.9 to 71.0 dB with the estimate, while the
-largest single lobe of the added content is -85.4 and -90.1 dBFS.
+from 85.0 to 70.0 dB with the ideal parameters, while the largest single lobe of the added content
+is -85.4 dBFS. Small DC inputs fare worse. Their idle tones near fs/2 are moved into the band as
+single tones: with the parameters of tt, inputs from 1 to 5 mV give tones of -64 to -66 dBFS,
+while inputs from 8 mV to 0.9 V stay between -87 and -91 dBFS (model_sndr at tt on the working tree
+of commit 63ddada, schematic leaves and extracted integ1).

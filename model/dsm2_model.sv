@@ -6,10 +6,11 @@ module dsm2_model (
     output logic bs
 );
 
-  localparam int COUNT = 25;
+  localparam int COUNT = 27;
   localparam real PI = 3.14159265358979323846;
   localparam real FLICKER_LOW_HZ = 31.25;
   localparam real DECISION_DELAY_NS = 40.0;
+  localparam real EDGE_V = 1.6;
 
   // flicker sections: one pole an octave from well below 31.25 Hz to well above the band
   localparam int SECTIONS = 16;
@@ -22,7 +23,7 @@ module dsm2_model (
   // parameters
   real clock_hz, band_hz, ref_v;
   real gain[2], gain_mid_db[2], gain_edge_db[2], tau_ns[2], slew_v_per_ns[2], window_ns[2];
-  real out_max_v[2], out_min_v[2], offset_v[2];
+  real out_max_v[2], out_min_v[2], offset_v[2], jump_ratio[2];
   real comp_offset_v;
   real white_sigma, flicker_sigma;
 
@@ -114,10 +115,10 @@ module dsm2_model (
     names = '{"clock_hz", "band_hz", "ref_v",
               "integ1_gain", "integ1_ota_gain_mid_db", "integ1_ota_gain_edge_db", "integ1_tau_ns",
               "integ1_slew_v_per_us", "integ1_window_ns", "integ1_out_max_v", "integ1_out_min_v",
-              "integ1_offset_mv",
+              "integ1_offset_mv", "integ1_jump_ratio",
               "integ2_gain", "integ2_ota_gain_mid_db", "integ2_ota_gain_edge_db", "integ2_tau_ns",
               "integ2_slew_v_per_us", "integ2_window_ns", "integ2_out_max_v", "integ2_out_min_v",
-              "integ2_offset_mv",
+              "integ2_offset_mv", "integ2_jump_ratio",
               "comp_offset_mv", "noise_ktc_inband_v2", "noise_thermal_inband_v2",
               "noise_flicker_inband_v2"};
     foreach (found[i]) found[i] = 0;
@@ -188,9 +189,10 @@ module dsm2_model (
       out_max_v[k] = value({prefix, "out_max_v"});
       out_min_v[k] = value({prefix, "out_min_v"});
       offset_v[k] = value({prefix, "offset_mv"}) / 1000.0;
+      jump_ratio[k] = value({prefix, "jump_ratio"});
       if (gain[k] <= 0.0 || tau_ns[k] < 0.0 || slew_v_per_ns[k] <= 0.0 || window_ns[k] <= 0.0
-          || out_max_v[k] <= out_min_v[k])
-        $fatal(1, "dsm2_model: %sgain, tau, slew, window or clipping out of range", prefix);
+          || out_max_v[k] <= out_min_v[k] || jump_ratio[k] < 0.0)
+        $fatal(1, "dsm2_model: %sgain, tau, slew, window, clipping or jump out of range", prefix);
     end
     comp_offset_v = value("comp_offset_mv") / 1000.0;
     if (clock_hz <= 0.0 || band_hz <= FLICKER_LOW_HZ || 2.0 * band_hz >= clock_hz || ref_v <= 0.0)
@@ -258,25 +260,28 @@ module dsm2_model (
     return sum;
   endfunction
 
-  // one integrating phase: finite-gain target, then slewing and exponential settling in the window
+  // one integrating phase: finite-gain target, then slewing and exponential settling in the window.
+  // The output first jumps the wrong way, by jump_ratio of the step, when the bottom plates move, so
+  // the amplifier travels that far more.
   function automatic real integrate(bit k, real v, real u);
-    real ratio, gain_db, a, target, step, slew_time, next;
-    ratio = v / 1.4;
+    real ratio, gain_db, a, target, step, direction, travel, slew_time, next;
+    ratio = v / EDGE_V;
     gain_db = gain_mid_db[k] + (gain_edge_db[k] - gain_mid_db[k]) * ratio * ratio;
     a = 10.0 ** (gain_db / 20.0);
     target = (1.0 + a) / (1.0 + a + gain[k]) * v + gain[k] * a / (1.0 + a + gain[k]) * u;
     step = target - v;
+    direction = step < 0.0 ? -1.0 : 1.0;
+    travel = direction * step * (1.0 + jump_ratio[k]);
 
     if (tau_ns[k] == 0.0) next = target;
-    else if ((step < 0.0 ? -step : step) <= slew_v_per_ns[k] * tau_ns[k])
-      next = target - step * $exp(-window_ns[k] / tau_ns[k]);
+    else if (travel <= slew_v_per_ns[k] * tau_ns[k])
+      next = target - direction * travel * $exp(-window_ns[k] / tau_ns[k]);
     else begin
-      slew_time = (step < 0.0 ? -step : step) / slew_v_per_ns[k] - tau_ns[k];
+      slew_time = travel / slew_v_per_ns[k] - tau_ns[k];
       if (slew_time >= window_ns[k])
-        next = v + (step < 0.0 ? -1.0 : 1.0) * slew_v_per_ns[k] * window_ns[k];
+        next = target - direction * travel + direction * slew_v_per_ns[k] * window_ns[k];
       else
-        next = target - (step < 0.0 ? -1.0 : 1.0) * slew_v_per_ns[k] * tau_ns[k]
-               * $exp(-(window_ns[k] - slew_time) / tau_ns[k]);
+        next = target - direction * slew_v_per_ns[k] * tau_ns[k] * $exp(-(window_ns[k] - slew_time) / tau_ns[k]);
     end
 
     if (next > out_max_v[k]) next = out_max_v[k];

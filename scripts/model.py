@@ -10,7 +10,7 @@ SOURCES = [ROOT / "model" / "model_top.sv", ROOT / "model" / "dsm2_model.sv"]
 IDEAL = ROOT / "model" / "params" / "ideal.params"
 
 BLOCK_NAMES = ["gain", "ota_gain_mid_db", "ota_gain_edge_db", "tau_ns", "slew_v_per_us", "window_ns",
-               "out_max_v", "out_min_v", "offset_mv"]
+               "out_max_v", "out_min_v", "offset_mv", "jump_ratio"]
 NAMES = (["clock_hz", "band_hz", "ref_v"]
          + [f"integ1_{name}" for name in BLOCK_NAMES]
          + [f"integ2_{name}" for name in BLOCK_NAMES]
@@ -62,16 +62,29 @@ def write_params(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def compile_model(folder):
-    """Icarus image of model_top in folder, built again when a source is newer."""
-    image = Path(folder) / "dsm2_model.vvp"
+def compile_model(folder, simulator="icarus"):
+    """Image of model_top in folder, built again when a source is newer.
+
+    Icarus builds in a second and Verilator in about 20 s, but a Verilator run of 2^16 cycles takes
+    0.2 s against 17 s, so a series of long runs takes Verilator.
+    """
+    if simulator == "icarus":
+        image = Path(folder) / "dsm2_model.vvp"
+        command = ["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)]
+    elif simulator == "verilator":
+        build = Path(folder) / "verilator"
+        image = build / "Vmodel_top"
+        command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1", "-Mdir", str(build),
+                   "--top-module", "model_top", *map(str, SOURCES)]
+    else:
+        raise MeasurementError(f"unknown simulator {simulator}")
     if image.exists() and all(image.stat().st_mtime >= source.stat().st_mtime for source in SOURCES):
         return image
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
-                          capture_output=True, text=True)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if done.returncode != 0 or not image.exists():
         image.unlink(missing_ok=True)
-        raise MeasurementError(f"iverilog failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()}")
+        raise MeasurementError(f"{command[0]} failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()}")
     return image
 
 
@@ -83,12 +96,13 @@ def plusarg(name, value):
 
 
 def run(params, folder, cycles, vin_v=0.0, tone_v=0.0, tone_hz=0.0, ripple_v=0.0, seed=1,
-        overload_cycles=0, overload_v=0.0, overload_tone_v=0.0):
+        overload_cycles=0, overload_v=0.0, overload_tone_v=0.0, image=None):
     """Decisions (0 or 1) of the model for the cycles after reset, first decision first.
 
     params is a parameter file or a dict of values, which is written into folder. For the first
     overload_cycles the input is overload_v plus a tone of overload_tone_v at tone_hz instead.
     Runs that overlap in time need folders of their own, since the image and the bit file are shared.
+    image is an image from compile_model, for a series of runs that compiles once.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -104,13 +118,14 @@ def run(params, folder, cycles, vin_v=0.0, tone_v=0.0, tone_hz=0.0, ripple_v=0.0
     if int(overload_cycles) != overload_cycles or overload_cycles < 0:
         raise MeasurementError(f"overload_cycles must be a whole number, got {overload_cycles}")
 
-    image = compile_model(folder)
+    image = Path(image or compile_model(folder)).resolve()
     bits_path = folder / "bits.txt"
     bits_path.unlink(missing_ok=True)
-    command = ["vvp", "-N", image.name, f"+params={path}", f"+bits={bits_path.name}", f"+cycles={int(cycles)}",
-               plusarg("vin_v", vin_v), plusarg("tone_v", tone_v), plusarg("tone_hz", tone_hz),
-               plusarg("ripple_v", ripple_v), f"+seed={int(seed)}", f"+overload_cycles={int(overload_cycles)}",
-               plusarg("overload_v", overload_v), plusarg("overload_tone_v", overload_tone_v)]
+    command = ["vvp", "-N", str(image)] if image.suffix == ".vvp" else [str(image)]
+    command += [f"+params={path}", f"+bits={bits_path.name}", f"+cycles={int(cycles)}",
+                plusarg("vin_v", vin_v), plusarg("tone_v", tone_v), plusarg("tone_hz", tone_hz),
+                plusarg("ripple_v", ripple_v), f"+seed={int(seed)}", f"+overload_cycles={int(overload_cycles)}",
+                plusarg("overload_v", overload_v), plusarg("overload_tone_v", overload_tone_v)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "model.log").write_text(log)

@@ -16,7 +16,7 @@ BENCHES = ROOT / "benches"
 CLOCK_HZ = 2.048e6
 BAND_HZ = 8000.0
 REF_V = 1.0
-EDGE_VOD = 1.4
+EDGE_VOD = 1.6
 CLIP_GAIN_DB = 40.0
 SUBSETS = ("dc", "full")
 
@@ -188,6 +188,21 @@ def slew_rate(times, values, start, stop, step, span=SLEW_SPAN):
     return steepest
 
 
+def wrong_way_jump(times, values, start, stop, initial, step):
+    """Largest excursion of the output against the direction of its step, over the step's size.
+
+    When p2d moves the bottom plates, the output first jumps the wrong way through Ci before the
+    amplifier answers, and the model slews from there.
+    """
+    if step == 0:
+        raise MeasurementError("no step")
+    sign = 1 if step > 0 else -1
+    seen = [sign * (initial - v) for t, v in zip(times, values) if start <= t <= stop]
+    if not seen:
+        raise MeasurementError(f"no points from {start:.4g} to {stop:.4g} s")
+    return max(0.0, max(seen)) / abs(step)
+
+
 def settling_window(p2_fall, p2d_rise):
     """Time from the bottom plates moving (p2d) to the top plates opening (p2)."""
     window = p2_fall - p2d_rise
@@ -277,10 +292,12 @@ def integrators(folder, header, netlist, gains_db, dynamics):
             values["tau_ns"] = settling_tau(times, output, start, stop, final, step) * 1e9
             values["slew_v_per_us"] = slew_rate(times, output, start, stop, step) * 1e-6
             values["window_ns"] = window * 1e9
+            values["jump_ratio"] = wrong_way_jump(times, output, start, start + window, initial, step)
         else:
             values["tau_ns"] = 0.0
             values["slew_v_per_us"] = 1e6
             values["window_ns"] = 0.5e9 / CLOCK_HZ
+            values["jump_ratio"] = 0.0
         results[stage] = values
     return results
 

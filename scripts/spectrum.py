@@ -88,3 +88,15 @@ def ref_tone_dbfs(bits_ripple, bits_clean, clock_hz, band_hz, tone_hz):
     if largest <= 0:
         return -math.inf
     return 10 * math.log10(largest / FULL_SCALE_POWER)
+
+
+def dc_tone_dbfs(bits, clock_hz, band_hz):
+    """Largest in-band tone of a run with a DC input, in dBFS, from twice the DC lobe up to band_hz."""
+    powers = power(bits)
+    band = int(math.floor(band_hz * len(bits) / clock_hz))
+    if clock_hz <= 0 or band_hz <= 0 or 2 * band_hz > clock_hz or band < 3 * LOBE_BINS:
+        raise MeasurementError(f"band_hz {band_hz} and clock_hz {clock_hz} do not fit")
+    _, largest = largest_tone(powers, 2 * LOBE_BINS, band - LOBE_BINS)
+    if largest <= 0:
+        return -math.inf
+    return 10 * math.log10(largest / FULL_SCALE_POWER)

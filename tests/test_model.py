@@ -54,7 +54,7 @@ class Params(Folder):
     def test_ideal_file(self):
         values = model.read_params(model.IDEAL)
         self.assertEqual(sorted(values), sorted(model.NAMES))
-        self.assertEqual(len(model.NAMES), 25)
+        self.assertEqual(len(model.NAMES), 27)
         self.assertEqual(values["integ1_gain"], 0.5)
         self.assertEqual(values["integ2_window_ns"], 244.0)
 
@@ -141,10 +141,10 @@ class Integrator(Folder):
 
     def test_settling(self):
         changes = dict(integ1_ota_gain_mid_db=40.0, integ1_ota_gain_edge_db=20.0, integ1_tau_ns=10.0,
-                       integ1_slew_v_per_us=10.0, integ1_window_ns=30.0, integ1_out_max_v=1.5,
-                       integ1_out_min_v=-1.45)
-        cases = [(0, 0.0, 0.02), (0, 0.0, 0.4), (0, 0.0, -1.0), (0, 1.4, 0.0), (0, -1.4, 0.0),
-                 (0, 1.45, 0.5), (0, -1.4, -0.5)]
+                       integ1_slew_v_per_us=10.0, integ1_window_ns=30.0, integ1_out_max_v=1.7,
+                       integ1_out_min_v=-1.65)
+        cases = [(0, 0.0, 0.02), (0, 0.0, 0.4), (0, 0.0, -1.0), (0, 1.6, 0.0), (0, -1.6, 0.0),
+                 (0, 1.65, 0.5), (0, -1.6, -0.5)]
         found = self.next_values(cases, **changes)
 
         # A = 100 at zero output: target 0.5 * 100 / 101.5 * u, slewing above 0.1 V, 0.3 V at most
@@ -156,13 +156,23 @@ class Integrator(Folder):
         self.assertAlmostEqual(found[2], -0.3, places=12)
 
         # A = 10 at either edge: the leak pulls the output back toward zero
-        for value, v in zip(found[3:5], (1.4, -1.4)):
+        for value, v in zip(found[3:5], (1.6, -1.6)):
             target = 11 / 11.5 * v
             self.assertAlmostEqual(value, target - (target - v) * math.exp(-3), places=12)
 
         # clipping, unequal on the two sides
-        self.assertEqual(found[5], 1.5)
-        self.assertEqual(found[6], -1.45)
+        self.assertEqual(found[5], 1.7)
+        self.assertEqual(found[6], -1.65)
+
+    def test_wrong_way_jump(self):
+        changes = dict(integ1_tau_ns=10.0, integ1_slew_v_per_us=10.0, integ1_window_ns=30.0,
+                       integ1_jump_ratio=0.5)
+        found = self.next_values([(0, 0.0, 0.02), (0, 0.0, 0.4), (0, 0.0, -1.0)], **changes)
+
+        # the amplifier travels 1.5 times the step: linear, slewing for 20 ns, slewing through the window
+        self.assertAlmostEqual(found[0], 0.01 - 0.015 * math.exp(-3), places=9)
+        self.assertAlmostEqual(found[1], 0.2 - 0.1 * math.exp(-1), places=9)
+        self.assertAlmostEqual(found[2], 0.25 - 0.3, places=9)
 
     def test_full_settling_and_second_integrator(self):
         found = self.next_values([(1, 0.3, 0.2), (0, 0.3, 0.2)], integ2_gain=0.25, integ2_ota_gain_mid_db=60.0,
@@ -287,7 +297,8 @@ class Loop(Folder):
 class Verilator(Folder):
     def test_same_bits_as_icarus(self):
         values = self.ideal(noise_ktc_inband_v2=5.4e-11, noise_thermal_inband_v2=8.1e-11,
-                            noise_flicker_inband_v2=1.44e-10, integ1_tau_ns=15.0, integ1_slew_v_per_us=50.0)
+                            noise_flicker_inband_v2=1.44e-10, integ1_tau_ns=15.0, integ1_slew_v_per_us=50.0,
+                            integ1_jump_ratio=0.9)
         params = self.folder / "noisy.params"
         model.write_params(params, values)
         build = self.folder / "verilator"
@@ -295,11 +306,13 @@ class Verilator(Folder):
                                "--top-module", "model_top", *map(str, model.SOURCES)],
                               capture_output=True, text=True)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
-        subprocess.run([str(build / "Vmodel_top"), f"+params={params}", "+bits=bits.txt", "+cycles=3000",
-                        "+tone_v=0.5", "+tone_hz=1000", "+seed=9"], cwd=self.folder, check=True,
-                       capture_output=True)
-        bits = [int(word) for word in (self.folder / "bits.txt").read_text().split()]
+        bits = model.run(params, self.folder / "verilator_run", 3000, tone_v=0.5, tone_hz=1000, seed=9,
+                         image=build / "Vmodel_top")
         self.assertEqual(bits, model.run(params, self.folder / "icarus", 3000, tone_v=0.5, tone_hz=1000, seed=9))
+
+    def test_unknown_simulator_fails(self):
+        with self.assertRaises(MeasurementError):
+            model.compile_model(self.folder, "nosim")
 
 
 if __name__ == "__main__":

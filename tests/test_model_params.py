@@ -52,14 +52,14 @@ class Figures(unittest.TestCase):
 
 class Gains(unittest.TestCase):
     def test_mid_and_lesser_edge_in_both_orders(self):
-        log = "gain_at_vod -1.4 68.0\ngain_at_vod 0 74.3\ngain_at_vod 1.4 71.0\n"
+        log = "gain_at_vod -1.6 68.0\ngain_at_vod 0 74.3\ngain_at_vod 1.6 71.0\n"
         self.assertEqual(model_params.amplifier_gains(model_params.gain_points(log)), (74.3, 68.0))
-        log = "gain_at_vod -1.4 71.0\ngain_at_vod 0 74.3\ngain_at_vod 1.4 68.0\n"
+        log = "gain_at_vod -1.6 71.0\ngain_at_vod 0 74.3\ngain_at_vod 1.6 68.0\n"
         self.assertEqual(model_params.amplifier_gains(model_params.gain_points(log)), (74.3, 68.0))
 
     def test_missing_edge_fails(self):
         with self.assertRaises(MeasurementError):
-            model_params.amplifier_gains(model_params.gain_points("gain_at_vod 0 74.3\ngain_at_vod 1.4 71\n"))
+            model_params.amplifier_gains(model_params.gain_points("gain_at_vod 0 74.3\ngain_at_vod 1.6 71\n"))
 
     def test_garbled_gain_fails(self):
         with self.assertRaises(MeasurementError):
@@ -160,6 +160,20 @@ class Dynamics(unittest.TestCase):
         values = [-0.001 * k for k in range(100)]
         with self.assertRaises(MeasurementError):
             model_params.slew_rate(times, values, 0.0, times[-1], 0.5)
+
+    def test_wrong_way_jump_both_directions(self):
+        for step, kick in ((0.5, -0.2), (0.5, -0.4), (-0.5, 0.2)):
+            times, values = step_response(step=step, kick=kick)
+            found = model_params.wrong_way_jump(times, values, 0.0, times[-1], 0.0, step)
+            self.assertAlmostEqual(found, abs(kick) / abs(step), delta=1e-6)
+
+    def test_no_jump_is_zero_and_empty_window_fails(self):
+        times, values = step_response(kick=0.0)
+        self.assertEqual(model_params.wrong_way_jump(times, values, 0.0, times[-1], 0.0, 0.5), 0.0)
+        with self.assertRaises(MeasurementError):
+            model_params.wrong_way_jump(times, values, 1.0, 2.0, 0.0, 0.5)
+        with self.assertRaises(MeasurementError):
+            model_params.wrong_way_jump(times, values, 0.0, times[-1], 0.0, 0.0)
 
     def test_window(self):
         self.assertAlmostEqual(model_params.settling_window(330e-9, 104e-9), 226e-9)

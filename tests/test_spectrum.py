@@ -130,5 +130,32 @@ class ReferenceTone(unittest.TestCase):
             spectrum.ref_tone_dbfs(bits, bits[:-1024], CLOCK_HZ, 8000, 1000)
 
 
+
+class DcTone(unittest.TestCase):
+    def test_tone_level_both_orders(self):
+        for spurs in (((0.01, 2000), (0.005, 5000)), ((0.005, 2000), (0.01, 5000))):
+            with self.subTest(spurs=spurs):
+                levels = 0.003 + sum(tone(amplitude, hz) for amplitude, hz in spurs)
+                found = spectrum.dc_tone_dbfs(second_order_bits(levels), CLOCK_HZ, 8000)
+                self.assertAlmostEqual(found, -40.0, delta=0.1)
+
+    def test_factor_two(self):
+        levels = 0.003 + tone(0.002, 3000)
+        found = spectrum.dc_tone_dbfs(second_order_bits(levels), CLOCK_HZ, 8000)
+        self.assertAlmostEqual(found, 20 * math.log10(0.002), delta=0.3)
+
+    def test_dc_lobe_and_out_of_band_are_skipped(self):
+        levels = 0.3 + tone(0.05, 20000) + tone(0.001, 4000)
+        found = spectrum.dc_tone_dbfs(second_order_bits(levels), CLOCK_HZ, 8000)
+        self.assertAlmostEqual(found, -60.0, delta=0.5)
+
+    def test_garbled_or_short_bits_fail(self):
+        for bits in ([0, 1] * 100, [0, 2] * 2048, []):
+            with self.assertRaises(MeasurementError):
+                spectrum.dc_tone_dbfs(bits, CLOCK_HZ, 8000)
+        with self.assertRaises(MeasurementError):
+            spectrum.dc_tone_dbfs([0, 1] * 4096, CLOCK_HZ, 2e6)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -51,7 +51,7 @@ op
 let offset_mv = 1000*(v(offp)-v(offn))
 print offset_mv
 
-foreach vod -1.4 0 1.4
+foreach vod -1.6 0 1.6
   alter vd dc = $vod
   ac lin 1 1 1
   let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))

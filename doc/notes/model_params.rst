@@ -30,7 +30,7 @@ The dc set leaves out the noise run and the fits. It writes zero noise, tau_ns =
 Extraction
 ----------
 
-The gains are read from a 1 Hz AC analysis at differential outputs of 0 and ±1.4 V. The edge gain is the lesser of the two sides.
+The gains are read from a 1 Hz AC analysis at differential outputs of 0 and ±1.6 V, the swing of the gain row. The edge gain is the lesser of the two sides. The first cut read the edge at ±1.4 V and let the model extrapolate to ±1.6 V.
 
 An amplifier in a resistive gain -1 stage keeps following its drive long after its gain has collapsed, because the stage still holds gain 1 at 30 dB of loop gain. The maximum output of the sweep is therefore no clipping level (it reached 2.96 V at tt with 3.2 V asked). The limits are taken instead from DC sweeps that ask for ±3.2 V, as the output at which the input error, less the offset at zero output, reaches 1% of the output (40 dB large-signal gain).
 
@@ -38,7 +38,7 @@ The offset is the differential output of the unity-feedback copy. With the ampli
 
 The charge gain is the settled output step over the sampled input step. The step still carries the finite-gain error that the model applies itself (step/vin = g a/(1 + a + g)), so g is solved with the amplifier's gain at mid swing. Integrator 2's input is integrator 1's output held in phase 1, so its gain is read against the measured v1.
 
-The time constant is a least-squares line through the logarithm of the settling error, over the part where the error lies between 10% and 0.2% of the step. The slew rate is the steepest 5 ns slope toward the final value, so the jump the wrong way through Ci when p2d moves the bottom plates is left out. The window runs from p2d rising to p2 falling in a plain cycle, because the charge transfer starts when the bottom plates move and stops when the top plates open.
+The time constant is a least-squares line through the logarithm of the settling error, over the part where the error lies between 10% and 0.2% of the step. The slew rate is the steepest 5 ns slope toward the final value, so the jump the wrong way through Ci when p2d moves the bottom plates is left out of it. The jump itself is measured as the largest excursion against the step within the window, over the step (jump_ratio), and the model slews from it. The first cut left the jump out of the model, which then slewed about 2 ns where the circuit at ss_hot jumps 0.46 V and slews about 14 ns. At tt the block runs read a jump of 1.00 of the step for integrator 1 and 0.68 for integrator 2, and at ss_hot 0.93 and 0.63 (model_sndr runs at the working tree of commit 63ddada). The window runs from p2d rising to p2 falling in a plain cycle, because the charge transfer starts when the bottom plates move and stops when the top plates open.
 
 Results at tt
 -------------
