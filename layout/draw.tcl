@@ -250,3 +250,285 @@ proc buses {y nets} {
     }
     return $y
 }
+
+# unit capacitors on a grid about x = 0, plan rows from the top. Each active unit takes its top plate
+# out on a TopMetal2 line and its bottom plate on a Metal4 line, both in the gap on its outer side, so
+# no line crosses another unit. Dummies (d) are strapped to their neighbours in Metal5 and TopMetal1.
+proc unit_array {size gap plan plates y0} {
+    global lines
+    set plate [expr {$size + 1.2}]
+    set pitch [expr {$plate + $gap}]
+    set rows [llength $plan]
+    set columns [llength [lindex $plan 0]]
+    set lines {}
+    set number 0
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$y0 + $plate / 2.0 + ($rows - 1 - $r) * $pitch}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {($c - ($columns - 1) / 2.0) * $pitch}]
+            set kind [lindex $plan $r $c]
+            box values 0 0 0 0
+            magic::gencell sg13g2::cap_cmim u[incr number] w $size l $size doports 0
+            select cell u$number
+            box values {*}[selection]
+            move to [grid [expr {$x - $plate / 2.0}]] [grid [expr {$y - $plate / 2.0}]]
+            select clear
+            if {$kind eq "d"} {
+                if {$c + 1 < $columns && [lindex $plan $r [expr {$c + 1}]] eq "d"} {
+                    strap $x $y [expr {$x + $pitch}] $y
+                    if {$r == 0 && abs($x + $pitch / 2.0) < 0.01} { lappend lines [list avss metal5 0.0 $y] }
+                }
+                if {$r + 1 < $rows && [lindex $plan [expr {$r + 1}] $c] eq "d"} {
+                    strap $x $y $x [expr {$y - $pitch}]
+                }
+                continue
+            }
+            lassign [dict get $plates $kind] top bottom
+            set side [expr {$x < 0 ? -1 : 1}]
+            set edge [expr {$x + $side * $plate / 2.0}]
+            set xt [expr {$edge + $side * ($gap - 2.0)}]
+            set xb [expr {$edge + $side * 1.5}]
+            rect metal6 [expr {min($xt + $side, $edge - $side * 1.8)}] [expr {$y + 2.0}] \
+                [expr {max($xt + $side, $edge - $side * 1.8)}] [expr {$y + 4.0}]
+            square via6 $xt [expr {$y + 3.0}] 1.0
+            lappend lines [list $top metal7 $xt [expr {$y + 2.0}]]
+            rect metal5 [expr {min($xb + $side * 0.5, $edge)}] [expr {$y - 4.0}] \
+                [expr {max($xb + $side * 0.5, $edge)}] [expr {$y - 3.0}]
+            square metal4 $xb [expr {$y - 3.5}] 0.25
+            square via4 $xb [expr {$y - 3.5}] 0.2
+            lappend lines [list $bottom metal4 $xb [expr {$y - 3.5}]]
+        }
+    }
+    return [expr {$y0 + $rows * $pitch - $gap}]
+}
+
+proc strap {x0 y0 x1 y1} {
+    set half 1.0
+    foreach layer {metal5 metal6} {
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+    square via5 [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] 0.4
+}
+
+# bottom-plate lines of the array up to Metal3 tracks above it, for wire to take to the trunks
+proc array_tracks {y items} {
+    global lines tracks spans
+    foreach item $items {
+        foreach net [split $item /] {
+            dict lappend tracks $net $y
+            foreach line $lines {
+                lassign $line name layer x low
+                if {$name ne $net || $layer eq "metal7"} continue
+                if {$layer eq "metal5"} {
+                    rect metal5 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$y + 0.5}]
+                    square via4 $x $y 0.2
+                    square metal4 $x $y 0.25
+                } else {
+                    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$y + 0.15}]
+                }
+                rect via3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+                dict lappend spans "$net $y" $x
+            }
+        }
+        set y [expr {$y + 0.8}]
+    }
+    return $y
+}
+
+# top-plate lines of the array up to TopMetal1 buses, each ending on its trunk
+proc array_buses {y items} {
+    global lines trunk
+    foreach item $items {
+        foreach net [split $item /] {
+            set xt [dict get $trunk $net]
+            set xs [list $xt]
+            foreach line $lines {
+                lassign $line name layer x low
+                if {$name ne $net || $layer ne "metal7"} continue
+                lappend xs $x
+                rect metal7 [expr {$x - 1.0}] $low [expr {$x + 1.0}] [expr {$y + 1.0}]
+                square via6 $x $y 1.0
+            }
+            rect metal6 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {$y - 1.0}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] [expr {$y + 1.0}]
+            square metal5 $xt $y 0.45
+            square via5 $xt $y 0.4
+            square via4 $xt $y 0.15
+            extend $net $y
+        }
+        set y [expr {$y + 4.0}]
+    }
+    return $y
+}
+
+# substrate ring on avss around a block, joined to the avss trunk on its lower side
+proc substrate_ring {x0 y0 x1 y1 xtap} {
+    set width 1.0
+    set inset 0.07
+    foreach {layer grow} [list pwell 0.31 hvpsd 0.0 hvpsc [expr {-$inset}] metal1 [expr {-$inset}]] {
+        set outer [expr {$width / 2.0 + $grow}]
+        rect $layer [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y0 + $outer}]
+        rect $layer [expr {$x0 - $outer}] [expr {$y1 - $outer}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
+        rect $layer [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x0 + $outer}] [expr {$y1 + $outer}]
+        rect $layer [expr {$x1 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
+    }
+    foreach layer {metal2 metal3} { square $layer $xtap $y0 0.2 }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$xtap - 0.1}] [expr {$y0 - 0.145}] [expr {$xtap + 0.1}] [expr {$y0 + 0.145}]
+    }
+}
+
+# outline of the cell being drawn
+proc cell_outline {} {
+    select top cell
+    set bounds [select bbox]
+    select clear
+    return $bounds
+}
+
+# closed tap ring on the centre line x0 y0 x1 y1: ptap in the substrate, or ntap in an n-well strip
+proc tap_ring {kind x0 y0 x1 y1} {
+    set sides [list [list $x0 $y0 $x1 $y0] [list $x0 $y1 $x1 $y1] [list $x0 $y0 $x0 $y1] [list $x1 $y0 $x1 $y1]]
+    foreach side $sides {
+        lassign $side a0 b0 a1 b1
+        if {$kind eq "ntap"} {
+            rect nwell [expr {$a0 - 1.0}] [expr {$b0 - 1.0}] [expr {$a1 + 1.0}] [expr {$b1 + 1.0}]
+        }
+    }
+    set diffusion [expr {$kind eq "ntap" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "ntap" ? "nsc" : "psc"}]
+    foreach side $sides {
+        lassign $side a0 b0 a1 b1
+        rect $diffusion [expr {$a0 - 0.3}] [expr {$b0 - 0.3}] [expr {$a1 + 0.3}] [expr {$b1 + 0.3}]
+    }
+    foreach side $sides {
+        lassign $side a0 b0 a1 b1
+        rect $contact [expr {$a0 - 0.15}] [expr {$b0 - 0.15}] [expr {$a1 + 0.15}] [expr {$b1 + 0.15}]
+    }
+}
+
+# vias from Metal1 up to Metal4 at one point
+proc via_stack {x y} {
+    foreach layer {metal1 metal2 metal3} { square $layer $x $y 0.2 }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+}
+
+# a port labelled on a piece of metal, numbered in the order of the schematic
+proc edge_pin {net layer x0 y0 x1 y1 number} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $net c $layer
+    port make $number
+}
+
+# A single finger under 0.8 um wide, placed like mos. The generator's gate Metal2 would lie 0.19 um
+# from the source and drain Metal2, so the gate via is drawn 0.25 um below the poly contact instead.
+proc narrow_mos {type name w l side x y up gate down bulk} {
+    global pins
+    box values 0 $y 0 $y
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 guard 1 conn_gates 1 topc 0 botc 1 doports 0 \
+        viasrc 80 viadrn 80 viagate 0 set_y_to_guard 0.7
+    select cell $name
+    box values {*}[selection]
+    lassign [selection] x0 y0 x1 y1
+    if {$side eq "left"} {
+        move to [grid [expr {$x - ($x1 - $x0)}]] $y0
+    } else {
+        move to [grid $x] $y0
+    }
+    select cell $name
+    set outline [selection]
+    lassign $outline x0 y0 x1 y1
+    set margin [expr {$type eq "sg13_hv_nmos" ? 0.46 : 0.77}]
+    set left [expr {$x0 + $margin}]
+    set right [expr {$x1 - $margin}]
+    set top [expr {$y1 - $margin}]
+    box values {*}$outline
+    select clear
+    select area [expr {$type eq "sg13_hv_nmos" ? "hvnmos" : "hvpmos"}]
+    lassign [selection] gx0 gy0 gx1 gy1
+    select clear
+    box values {*}$outline
+    select area polycont
+    lassign [selection] px0 py0 px1 py1
+    select clear
+    set xc [expr {($gx0 + $gx1) / 2.0}]
+    set yc [expr {($gy0 + $gy1) / 2.0}]
+    set yg [expr {($py0 + $py1) / 2.0 - 0.25}]
+    set step [expr {$l + 0.38}]
+    set xd [expr {$xc - $step / 2.0}]
+    set xsd [expr {$xc + $step / 2.0}]
+
+    # drain up to a strap over the ring, source to a strap out to the right edge
+    set yd [expr {$top + 0.9}]
+    rect metal2 [expr {$xd - 0.15}] [expr {$yc - 0.2}] [expr {$xd + 0.15}] [expr {$yd + 0.15}]
+    rect metal3 [expr {$xd - 0.3}] [expr {$yd - 0.15}] [expr {$xd + 0.3}] [expr {$yd + 0.15}]
+    square via2 $xd $yd 0.15
+    rect via3 [expr {$xd - 0.1}] [expr {$yd - 0.145}] [expr {$xd + 0.1}] [expr {$yd + 0.145}]
+    set xs $right
+    rect metal2 [expr {$xsd - 0.15}] [expr {$yc - 0.2}] [expr {$xsd + 0.15}] [expr {$yc + 0.3}]
+    square via2 $xsd $yc 0.15
+    rect metal3 [expr {$xsd - 0.15}] [expr {$yc - 0.15}] [expr {$xs + 0.15}] [expr {$yc + 0.15}]
+    rect via3 [expr {$xs - 0.1}] [expr {$yc - 0.145}] [expr {$xs + 0.1}] [expr {$yc + 0.145}]
+
+    # gate from the poly contact down to its own via stack, body ring up to Metal4
+    rect metal1 [expr {$xc - 0.2}] $yg [expr {$xc + 0.2}] [expr {$yg + 0.25}]
+    foreach layer {metal1 metal2 metal3} { square $layer $xc $yg 0.2 }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$xc - 0.1}] [expr {$yg - 0.145}] [expr {$xc + 0.1}] [expr {$yg + 0.145}]
+    }
+    set xb [expr {$left - 0.05}]
+    foreach layer {metal1 metal2 metal3} { square $layer $xb $yg 0.2 }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$xb - 0.1}] [expr {$yg - 0.145}] [expr {$xb + 0.1}] [expr {$yg + 0.145}]
+    }
+
+    lappend pins [list $up $xd $yd up] [list $down $xs $yc down] [list $gate $xc $yg down] [list $bulk $xb $yg down]
+    return [expr {$side eq "left" ? $x0 - 2.0 : $x1 + 2.0}]
+}
+
+# a row like row, with single fingers under 0.8 um drawn by narrow_mos
+proc mixed_row {y leftside rightside} {
+    global column
+    foreach side {left right} devices [list $leftside $rightside] {
+        set x [expr {$side eq "left" ? -$column : $column}]
+        foreach device $devices {
+            lassign $device type name w l nf
+            set nets [lrange $device 5 end]
+            if {$nf == 1 && $w < 0.8} {
+                set x [narrow_mos $type $name $w $l $side $x $y {*}$nets]
+            } else {
+                set x [mos $type $name $w $l $nf $side $x $y {*}$nets]
+            }
+        }
+    }
+}
+
+# tracks like channel; an item marked =net is kept for widen, which stretches it across the matched rows
+proc matched_channel {y nets} {
+    global wide tracks
+    set plain [string map {= {}} $nets]
+    set before [dict create]
+    foreach net $plain {
+        dict set before $net [expr {[dict exists $tracks $net] ? [llength [dict get $tracks $net]] : 0}]
+    }
+    set next [channel $y $plain]
+    foreach item $nets net $plain {
+        set index [dict get $before $net]
+        dict incr before $net
+        if {[string index $item 0] eq "="} {
+            lappend wide [list $net [lindex [dict get $tracks $net] $index]]
+        }
+    }
+    return $next
+}
+
+proc widen {x0 x1} {
+    global wide spans
+    foreach item $wide {
+        lassign $item net y
+        dict lappend spans "$net $y" $x0 $x1
+    }
+}

@@ -448,3 +448,644 @@ Run time of the extracted cell
    would have taken CI past two hours. The fingers of each device are now merged into one instance with
    ``ng`` fingers and summed junction areas, and dummies whose four terminals share one net are left
    out, which is exact for them. Run time is back at 4.8 s a cycle.
+
+
+Layout of the comparator
+========================
+
+comp is drawn by layout/comp.tcl (``make build/layout/comp.gds``) with the shared procedures of
+layout/draw.tcl. The cell is 86.4 um wide and 113.9 um tall. Every transistor comes from the kit's
+generator with its own guard ring. Single fingers narrower than 0.8 um (M12 and M14) are drawn by
+``narrow_mos``, which takes the gate via 0.25 um below the poly contact, and ``mixed_row`` picks it
+for them.
+
+Floorplan
+---------
+
+Five device rows are stacked from the bottom edge: the input pair with the tail M7 at its left end, the
+NMOS latch pair, the PMOS latch pair with the four precharge switches outside it, the NMOS of the two
+inverters and the SR latch, and the PMOS of the same. The trunks stand in one column on the centre line,
+as in integ1. Nets of the positive side (inp, xp, sb, s) have their trunks left of the shared nets and
+their partners lie at the mirrored place on the right. The inverter and latch devices of sb lie left of
+the column and those of rb at the mirrored place.
+
+The cell switches every cycle, so it sits in a double ring. A substrate tap ring 2.5 um outside the
+devices and wiring is tied to avss, and an n-well ring (2 um of n-well with n taps along its centre)
+6 um outside is tied to avdd. Each ring joins its own supply trunk at the bottom edge, next to the pin,
+so the rings carry none of the devices' supply current.
+
+Matching
+--------
+
+The input pair M1/M2 and both latch pairs M3/M4 and M5/M6 are split into two halves of equal width,
+placed A B left and B A right of the column. Every one of these rows ends in a dummy on each side with
+all four terminals on the rail of its well, so LVS drops it. The precharge switches and the inverters
+are placed as mirrored pairs. Centres of the gates, read from the instance positions in
+build/layout/comp.gds:
+
+.. list-table:: Matched devices of comp (um)
+   :header-rows: 1
+
+   * - device
+     - left half
+     - right half
+     - centroid
+   * - M1 (xp, inp), 2 x 5 um / 1 um
+     - (-12.46, 10.28)
+     - (12.46, 10.28)
+     - (0, 10.28)
+   * - M2 (xn, inn), 2 x 5 um / 1 um
+     - (-17.78, 10.28)
+     - (17.78, 10.28)
+     - (0, 10.28)
+   * - M3 (sb), 2 x 2 um / 0.6 um
+     - (-12.26, 30.82)
+     - (12.26, 30.82)
+     - (0, 30.82)
+   * - M4 (rb), 2 x 2 um / 0.6 um
+     - (-17.18, 30.82)
+     - (17.18, 30.82)
+     - (0, 30.82)
+   * - M5 (sb), 2 x 2 um / 0.6 um
+     - (-12.57, 47.98)
+     - (12.57, 47.98)
+     - (0, 47.98)
+   * - M6 (rb), 2 x 2 um / 0.6 um
+     - (-18.11, 47.98)
+     - (18.11, 47.98)
+     - (0, 47.98)
+   * - dummies of the three rows
+     - x = -23.10, -22.10, -23.65
+     - x = 23.10, 22.10, 23.65
+     - x = 0
+
+The StrongARM reads a difference of wiring load on its latch nodes as offset, so the tracks of inp,
+inn, tail, xp, xn, sb and rb are stretched across the widest matched row (``matched_channel`` and
+``widen``), and in every channel each of them has the same kind of neighbour on both sides as its
+partner. The one-sided tracks of the inverter inputs share one height, mirrored about the column. The
+table gives the wiring capacitance of each net, summed over the capacitors of the netlist that
+``signoff run signoff/comp.toml --only drc,lvs,pex`` extracts, and its largest couplings.
+
+.. list-table:: p/n wiring capacitance of comp, extracted (fF)
+   :header-rows: 1
+
+   * - net pair
+     - total
+     - to avss
+     - to avdd
+     - to partner's opposite
+     - other
+   * - inp / inn
+     - 13.98 / 13.91
+     - 7.75 / 7.52
+     - 0.12 / 0.29
+     - 0.48 to xp / 0.48 to xn
+     - 5.37 / 5.41 to tail
+   * - xp / xn
+     - 40.27 / 40.55
+     - 19.46 / 19.71
+     - 5.00 / 5.10
+     - 12.60 to sb / 12.60 to rb
+     - 0.46 between them
+   * - sb / rb
+     - 62.30 / 62.69
+     - 23.82 / 22.63
+     - 14.45 / 15.94
+     - 3.71 to s / 3.68 to r
+     - 4.40 / 4.50 to p1
+   * - s / r
+     - 13.21 / 15.60
+     - 4.58 / 4.31
+     - 1.71 / 3.88
+     - 1.90 to qb1 / 1.12 to rst
+     - the SR latch loads s and r unequally, as in the schematic
+
+Pins
+----
+
+The ports follow the subcircuit line of the schematic: inp, inn, p1, p1b, rst, y, yb, avdd, avss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - layer
+     - neighbour
+   * - inp, inn, p1, p1b, rst, avdd, avss
+     - bottom, at the ends of their trunks
+     - Metal4
+     - the channel of phases below the strip, integrator 2
+   * - y
+     - left and right, at the top
+     - Metal3
+     - dacsel on the left, outbuf on the right
+   * - yb
+     - right, beside y
+     - Metal3
+     - outbuf
+
+p1b is connected to nothing in the schematic and is drawn the same way, as a labelled Metal4 stub at the
+bottom edge. LVS matches it as an open pin on both sides (9 ports), so the port is kept and the
+schematic and dsm2 are unchanged.
+
+Results
+-------
+
+.. list-table:: comp, uncommitted tree on commit 63ddada
+   :header-rows: 1
+
+   * - check or figure
+     - result
+     - run
+   * - DRC, the kit's KLayout deck
+     - no violation
+     - ``signoff run signoff/comp.toml --only drc,lvs,pex``
+   * - LVS
+     - 29 devices and 9 ports match (41 extracted devices, halves merged and dummies dropped)
+     - same
+   * - extraction, capacitance only
+     - 391.2 fF of wiring, 9841 um2
+     - same
+   * - offset_mv, no mismatch, extracted
+     - -1.30 mV (schematic -0.1 mV)
+     - ``signoff sim signoff/comp.toml comp_offset --corner tt --samples 0``
+   * - decide_rise_ns, decide_fall_ns, iavg_ua, no mismatch, extracted
+     - 3.83 ns, 3.52 ns, 1.76 uA (schematic 1.7 ns, 1.6 ns, 0.75 uA)
+     - same
+   * - comp_offset, sigma of 30 samples, extracted
+     - 3.41 mV, mean -1.10 mV (schematic 2.81 mV, mean -0.56 mV)
+     - ``signoff sim signoff/comp.toml comp_offset --corner tt --samples 30 -j 2``
+   * - bs_delay, comp and outbuf extracted, ±5 mV on v2
+     - 8.12 ns (bs rising 7.39 ns, falling 8.12 ns), clkd 0.68 ns after clk
+     - ``signoff sim signoff/comp.toml comp_timing --corner tt``
+
+Only tt was run. The wider tracks that balance the latch nodes more than double the decision time and
+the precharge current of the schematic, and both stay far inside their budgets (y stable 20 ns after p1
+rises, 10 uA).
+
+Timing bench
+------------
+
+comp_timing (benches/comp_timing.sp, row bs_delay of signoff/comp.toml) drives p1 of comp and ck of
+outbuf from one clock source through 50 ohm each with 2 ns edges, and the inputs through 1 kohm from
+vcm ± 2.5 mV. After two cycles in reset the input changes sign in every phase 2, so bs rises at the
+decisions of cycles 2 and 4 and falls at those of 3 and 5. The figure is the longest time from p1
+crossing avdd/2 to bs crossing dvdd/2 over those four edges, held to the 40 ns after the rising clock
+edge by which bs must be settled. y carries the input gates of dacsel and 10 fF, bs and clkd 20 fF
+each for the decimator. A decision that goes the wrong way leaves its measure empty, and the run then
+gives no value.
+
+Design failures
+---------------
+
+Narrow devices
+   The single fingers of 0.5 um failed DRC (M2.b, M2.d, M3.b). The generator's gate Metal2 lies 0.19 um
+   from the source and drain Metal2 at that width, and the gate pad of ``mos`` came within 0.14 um of
+   the source strap. ``narrow_mos`` draws the gate via 0.25 um below the poly contact, with the
+   generator's gate via left out, and covers each source and drain with one Metal2 rectangle of at
+   least 0.15 um2.
+
+Offset of the first layout
+   The first extracted comparator had 7.1 mV of offset with no mismatch, against -0.1 mV on the
+   schematic, and took 3.45 ns to decide. sb carried 44.0 fF of wiring and rb 40.6 fF, because the gate
+   tracks of the outer latch halves are longer and the channels put avss next to sb but s next to rb.
+   The latch and input tracks are now stretched across the matched rows with mirrored neighbours
+   (sb 62.30 fF, rb 62.69 fF), and the offset is -1.30 mV.
+
+Gap between two groups of tracks
+   After that change xn carried 2.75 fF more than xp. The first track of the upper group of a channel
+   lies 1.6 um from the last of the lower group, so xp had its avss neighbour at 1.6 um and xn at
+   0.8 um. A stretched avss track now opens the upper group.
+
+Timing bench input
+   comp_timing first used ±2 mV on v2. With the 7.1 mV offset of the first layout bs never changed and
+   the run gave no value. The input is now ±5 mV, clear of the -1.3 mV offset of the drawn cell.
+
+
+Layout of the output buffer
+===========================
+
+outbuf is drawn by layout/outbuf.tcl (``make build/layout/outbuf.gds``). The cell is 29.8 um wide and
+26.6 um tall. It holds an NMOS row at the bottom and a PMOS row above, both on the trunk column. The
+bitstream path (y, yb, bs) lies left of the column and the clock path (ck, ckb, clkd) at the mirrored
+place on the right, so the two paths meet only at the supply trunks. The PMOS wells and bodies are on
+dvdd and the NMOS bodies on avss. outbuf has no double ring of its own, because its supply is dvdd,
+apart from the analog one.
+
+.. list-table:: Pins of outbuf, in the order of the schematic
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - layer
+     - neighbour
+   * - y
+     - left
+     - Metal3
+     - comp
+   * - ck
+     - bottom
+     - Metal4
+     - the channel, from clkgen
+   * - bs, clkd
+     - top
+     - Metal4
+     - the far edge, to the decimator
+   * - dvdd, avss
+     - bottom
+     - Metal4
+     - supplies
+
+.. list-table:: p/n wiring capacitance of outbuf, extracted (fF), bitstream / clock
+   :header-rows: 1
+
+   * - net pair
+     - total
+     - to avss
+     - to dvdd
+     - largest other
+   * - y / ck
+     - 7.37 / 7.29
+     - 3.26 / 2.31
+     - 2.22 / 3.10
+     - 1.82 to yb / 1.81 to ckb
+   * - yb / ckb
+     - 10.96 / 10.78
+     - 4.15 / 4.15
+     - 2.22 / 2.17
+     - 2.61 to bs / 2.49 to clkd
+   * - bs / clkd
+     - 5.96 / 5.76
+     - 1.89 / 1.81
+     - 1.40 / 1.40
+     - 2.61 to yb / 2.49 to ckb
+
+No capacitor of the extracted netlist joins the bitstream path to the clock path above 0.2 fF. In the
+run of the comparator's table, DRC found no violation, LVS matched 8 devices and 6 ports, and the
+extraction gave 42.1 fF of wiring and 792 um2. outbuf is listed in signoff/comp.toml, where
+comp_timing holds it.
+
+
+Layout of the reference selection
+=================================
+
+dacsel is drawn by layout/dacsel.tcl (``make build/layout/dacsel.gds``). The cell is 73.7 um wide and
+51.1 um tall, with an NMOS row at the bottom and a PMOS row above. The gates that make dacp and dacpb
+(M3 to M10) lie left of the column and those of dacn and dacnb (M11 to M18) at the mirrored places on
+the right. The inverter that makes yb (M1, M2) ends the right side of each row. The cell switches every
+cycle and sits in the same double ring as comp, with the rings joined to the avss and avdd trunks at
+the bottom edge.
+
+.. list-table:: Pins of dacsel, in the order of the schematic
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - layer
+     - neighbour
+   * - y
+     - right
+     - Metal3
+     - comp
+   * - p2d, dacp, dacpb, dacn, dacnb, avdd, avss
+     - bottom
+     - Metal4
+     - the channel of phases and reference selection
+
+.. list-table:: p/n wiring capacitance of dacsel, extracted (fF), positive / negative side
+   :header-rows: 1
+
+   * - net pair
+     - total
+     - to avss
+     - to avdd
+     - largest other
+   * - dacp / dacn
+     - 24.25 / 25.73
+     - 5.61 / 4.85
+     - 3.96 / 4.13
+     - 7.33 to dacpb / 7.17 to dacnb, 0.16 to y / 2.85 to yb
+   * - dacpb / dacnb
+     - 13.39 / 13.46
+     - 3.69 / 3.22
+     - 1.59 / 1.58
+     - 7.33 to dacp / 7.17 to dacn
+   * - selp_b / seln_b
+     - 16.45 / 18.27
+     - 3.95 / 3.55
+     - 2.02 / 2.36
+     - 6.88 to dacp / 6.20 to dacn, 0.20 to y / 3.42 to yb
+   * - selp_mid / seln_mid
+     - 6.21 / 7.20
+     - 1.88 / 1.50
+     - 0.00 / 1.16
+     - 1.79 / 1.59 to p2d
+
+yb exists only on the negative side, so dacn and seln_b carry about 3 fF to it that dacp and selp_b do
+not carry to y, and dacn has 1.5 fF (6%) more wiring than dacp. What this does to the edges of dacn
+against those of dacp was not simulated. The cell was checked in a run of
+``signoff run signoff/comp.toml --only drc,lvs,pex`` with dacsel listed for that run alone: DRC found
+no violation, LVS matched 18 devices and 8 ports, and the extraction gave 142.5 fF of wiring and
+3763 um2. dacsel is judged with its layout where integ1_step holds it.
+
+Layout of the bias
+==================
+
+bias is drawn by layout/bias.tcl (``make build/layout/bias.gds``) with the shared procedures of
+layout/draw.tcl. The cell is 61.0 um wide and 64.4 um tall and holds no capacitor. Like integ1 it is
+mirrored about its own centre line, where the trunks of its nine nets stand in one column.
+
+Floorplan and matching
+----------------------
+
+Four device rows are stacked from the bottom: the NMOS mirror of ibias (M1, M2, M3), the NMOS cascode
+bias (M10, M9, M11), the PMOS mirror of vbp (M4, M7, M8) and the PMOS cascode bias (M5, M6). Every
+device is split into two halves of equal width, placed A B left and B A right of the column, so each
+mirror is common-centroid. The two mirror rows end in a dummy on each side with all four terminals on
+the rail of its well. Centres of the device outlines, read from the instance positions in
+build/layout/bias.gds:
+
+.. list-table:: Mirror devices of bias (um)
+   :header-rows: 1
+
+   * - device
+     - halves
+     - left half
+     - right half
+   * - M1 (ibias, diode)
+     - 2 x 5 um / 2 um
+     - (-8.16, 7.07)
+     - (8.16, 7.07)
+   * - M2 (vbp)
+     - 2 x 5 um / 2 um
+     - (-14.48, 7.07)
+     - (14.48, 7.07)
+   * - M3 (vbcp)
+     - 2 x 2.5 um / 2 um
+     - (-20.80, 5.82)
+     - (20.80, 5.82)
+   * - M4 (psrc)
+     - 2 x 10 um / 1 um
+     - (-8.66, 40.98)
+     - (8.66, 40.98)
+   * - M7 (vbn)
+     - 2 x 10 um / 1 um
+     - (-15.98, 40.98)
+     - (15.98, 40.98)
+   * - M8 (vbcn)
+     - 2 x 5 um / 1 um
+     - (-22.61, 40.98)
+     - (22.61, 40.98)
+   * - M10, M9, M11
+     - 2 x 5, 2 x 11, 2 x 0.85 um
+     - x = -8.16, -14.67, -22.18
+     - x = 8.16, 14.67, 22.18
+   * - M5, M6
+     - 2 x 10, 2 x 1.25 um
+     - x = -8.16, -14.79
+     - x = 8.16, 14.79
+
+Every centroid lies on the centre line.
+
+Pins
+----
+
+ibias, vbp, vbcp, vbn, vbcn, avdd and avss are labelled on their Metal4 trunks, in that port order.
+
+Results
+-------
+
+``signoff run signoff/integ2.toml --only drc,lvs,pex``, which lists bias with its layout, found no DRC
+violation, an LVS match (netgen counts 18 devices and 9 nets on each side, 7 ports; Magic extracts 34
+devices), 171.6 fF of wiring capacitance and 3931 um2. The cell was clean at its first build.
+
+Layout of integrator 2
+======================
+
+Integrator 2 is drawn as one top cell, integ2, by layout/integ2.tcl (``make build/layout/integ2.gds``),
+as integ1 is: sc2 and ota2 are subcells of their own and are joined in the top cell, and ota2 carries
+its own pin labels so that it can be extracted alone. The cell is 197.7 um wide and 274.1 um tall
+(54,174 um2). It is mirrored about its centre line with the p side on the left.
+
+Floorplan
+---------
+
+sc2 fills the lower 130 um: the capacitor array at the bottom, then the Metal3 tracks and TopMetal1
+buses that take the plates to their trunks, a row of NMOS switches and a row of PMOS switches. ota2
+sits above in six device rows: NMOS folding sources with the common-mode devices, NMOS cascodes, PMOS
+cascodes, PMOS sources with the tail, the input pair in wells of its own tied to the tail, and the
+common-mode switches. The four common-mode capacitors lie above the switches. A substrate ring on avss
+(1 um of p+ tap) encloses the whole of ota2, and its lower side runs between ota2 and the PMOS switch
+row of sc2. It joins the avss trunk once, at that side.
+
+The trunks stand in one column on the centre line. The middle of the column holds the bias and
+common-mode nets with cmc in the centre (vbcn, vcm, vbn, cmc, vbp, tail, vbcp), the p/n pairs follow
+outward mirrored about it, then avss on the left and avdd on the right, and the phases and reference
+selections are the outermost trunks, nmos gates on the left and their complements on the right. No
+clock trunk lies next to a signal or bias trunk. In every channel the clock tracks lie next to the
+gates they drive, with avss (NMOS) or avdd (PMOS) between them and the signal tracks. The only
+amplifier channel that carries clocks is the one below the common-mode switches, whose sources are
+outp, outn, vcm, vbn and cmc. Every output track of ota2 has a supply track on both sides.
+
+No trunk enters the capacitor array. The trunks of the plate nets end on their tracks and buses above
+the array, and the others end at the switch rows.
+
+Capacitor array
+---------------
+
+sc2 has 0.5 pF units (18.26 um square). Ci is two units a side and Cs one, placed in one row as
+Ip Sp Ip and In Sn In about the centre line, inside a ring of 18 dummy units whose plates are all tied
+to avss. Every active unit thus has a unit or a dummy on all four sides. The gap between units is 6 um.
+Each active unit takes its top plate (TopMetal1) out to a TopMetal2 line and its bottom plate (Metal5)
+to a Metal4 line, both in the gap on its outer side, so no line runs over another unit's plate. The
+lines run up between the dummies of the top row to the tracks and buses above the array. The centre
+gap holds only the avss riser of the dummies, so the p and n units are 6 um apart with nothing between
+them. Each dummy is strapped to its neighbours in Metal5 and TopMetal1, with a TopVia1 in each strap.
+
+Unit centres were read from the instance positions in build/layout/integ2.gds and the net of each
+unit from the extracted netlist (the rows are at y = 60.65, 35.19 and 9.73 um):
+
+.. list-table:: Capacitor centroids of sc2 (um)
+   :header-rows: 1
+
+   * - capacitor
+     - units (x at y = 35.19)
+     - centroid
+   * - Ci p (sump, outp)
+     - -63.65, -12.73
+     - (-38.19, 35.19)
+   * - Cs p (top_p, bottom_p)
+     - -38.19
+     - (-38.19, 35.19)
+   * - Ci n (summ, outn)
+     - 12.73, 63.65
+     - (38.19, 35.19)
+   * - Cs n (top_n, bottom_n)
+     - 38.19
+     - (38.19, 35.19)
+   * - dummies (avss)
+     - the 16 units of the top and bottom rows and the two outer units of the middle row
+     - (0.00, 35.19)
+
+Cs and Ci of each side share one centroid, and the two sides are mirror images. The common-mode
+capacitors of ota2 are mirrored as well: the sense capacitors (0.1 pF) at x = -26.300 and 26.305 um and
+the refresh capacitors (0.05 pF) at x = ±37.500 um. The 5 nm is the rounding of the plate corner to the
+manufacturing grid.
+
+Matching
+--------
+
+Every matched pair of ota2 (input pair M2/M3, sources M4/M5, PMOS cascodes M6/M7, NMOS cascodes M8/M9,
+folding sources M10/M11 and M12/M13) and the tail M1 are split into two halves of equal width, placed
+A B left and B A right of the column. Each of these rows ends in a dummy on each side with all four
+terminals on the supply of its well (tail for the input pair). Every device, dummies included, has its
+own guard ring, so no dummy shares a diffusion with a signal net. The sc2 switches and the common-mode
+switches are placed as mirrored pairs.
+
+Coupling
+--------
+
+The table gives the wiring capacitance between the sensitive nets and their largest neighbours, summed
+over the capacitors of the extracted integ2 that ``signoff sim signoff/integ2.toml ota2_loop --corner
+tt`` simulated (build/h3/ota2_loop_tt). Each p figure is set beside the mirrored n figure.
+
+.. list-table:: p/n coupling of integ2, extracted (fF)
+   :header-rows: 1
+
+   * - net pair
+     - to avss
+     - to avdd
+     - largest others, p / n
+     - between them
+   * - sump / summ
+     - 21.20 / 21.34
+     - 0.54 / 0.69
+     - top 9.60 / 9.76, out 5.07 / 5.02, vin 3.18 / 3.55
+     - 0.36
+   * - inn / inp
+     - 1.40 / 3.21
+     - 4.03 / 0.52
+     - tail 8.79 / 9.11, fold 2.08 / 2.09
+     - 1.54
+   * - outp / outn
+     - 40.16 / 34.85
+     - 10.16 / 9.41
+     - bottom plate 12.27 / 12.29, fold 9.77 / 8.88, vcm 3.93 / 3.38, cmc 1.09 / 1.26
+     - 3.32
+   * - foldp / foldn
+     - 23.10 / 21.87
+     - below 0.1
+     - tail 10.51 / 12.95, out 9.77 / 8.88, vbcn 7.07 / 7.19, cmc 1.11 / 1.36
+     - 2.23
+
+cmc couples 1.09 fF to outp and 1.26 fF to outn, against its 0.1 pF sense capacitors. The largest clock
+couplings of the amplifier nets are cmc to p2 (1.37 fF) and vbn to p1 (1.44 fF), both at the
+common-mode switches that join those nets to their capacitors. Every other bias line (vbp, vbcp,
+vbcn) has under 0.2 fF to all clocks together, and sump and summ have 4.5 and 3.9 fF. The remaining
+imbalance at inn and inp comes from the gate risers of the input pair: the inn risers cross two avdd
+tracks and the inp risers one. It is under 0.3% of the capacitance at the summing nodes.
+
+Pins
+----
+
+The ports are those of integ1 (see its table above), with ota2 in place of ota1, in the order of
+spice/integ2.spice. Each is labelled on its Metal4 trunk in the top cell. sump and summ (sc2) and inn
+and inp (ota2) are separate pins, which dsm2 joins (inp to summ, inn to sump). The inner nodes that
+benches reach are labelled in the top cell as extracted: xota_cmc, xota_foldp and xota_foldn. The phase
+and reference-selection pins sit on the outermost trunks at the height of the switch rows of sc2.
+
+Netlists and benches
+--------------------
+
+LVS reads build/lvs/integ2.spice (spice/integ2.spice without its xw\_ loads, made by a rule of the
+Makefile like that of integ1) with build/lvs/sc2.spice and build/lvs/ota2.spice. signoff/integ2.toml
+lists integ2 and bias with their layouts, because ota2_loop holds both. ota2_loop holds integ2 and
+breaks the loop between its summing-node pins and amplifier-input pins, as ota1_loop does on integ1,
+and reads the gm of the common-mode devices from a 1 Hz run with cmc driven. It includes
+spice/integ2.spice, which signoff drops where integ2 is listed with its layout. dsm2, integ1_step, the
+integrator block run of the model and comp_in_place join the new pins, and the running start names the
+summing nodes of integrator 2 by their nets one level up (xdut.sum2p, xdut.sum2m).
+
+Results
+-------
+
+``signoff run signoff/integ2.toml --only drc,lvs,pex`` on the tree of this change (on top of commit
+63ddada) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, the kit's KLayout deck
+     - no violation in integ2 and bias
+   * - LVS
+     - integ2 matches uniquely (netgen counts 90 devices and 43 nets on each side, 29 ports; Magic
+       extracts 170 devices); ota2 extracted alone from the same GDS also matches
+   * - extraction, capacitance only
+     - 1133 fF of wiring capacitance in integ2
+   * - area
+     - 54,174 um2
+
+ota2_loop on the extracted integ2 and bias, one corner a run (``signoff sim signoff/integ2.toml
+ota2_loop --corner C``, runs in build/h3/ota2_loop_C), 10 uA:
+
+.. list-table:: ota2_loop, extracted integ2 and bias
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - dm_pm_deg (row ota2_pm, at least 60)
+     - 88.04
+     - 90.62
+     - 89.52
+     - 86.02
+   * - cm_pm_deg
+     - 89.16
+     - 90.31
+     - 89.78
+     - 88.38
+   * - dm_pm_p1_deg, dm_pm_rst_deg
+     - 74.24, 72.06
+     - 75.32, 72.90
+     - 74.00, 71.69
+     - 72.78, 70.78
+   * - cm_pm_p1_deg, cm_pm_rst_deg
+     - 87.13, 87.50
+     - 87.33, 87.78
+     - 86.88, 87.30
+     - 86.95, 87.27
+   * - dm_pm_swing_deg, dm_pm_p1_swing_deg
+     - 88.04, 74.20
+     - 90.57, 75.31
+     - 89.49, 73.97
+     - 85.99, 72.74
+   * - out_cm_err_mv, hold_err_mv
+     - 19.55, 0.30
+     - 21.19, 0.31
+     - 19.09, 0.31
+     - 18.97, 0.31
+
+On the schematic (``--schematic``, the netlists that LVS reads, so without the leaves' wire loads)
+dm_pm_deg is 89.12 degrees at tt, so the drawn cell costs about 1.1 degrees. The whole configuration
+was not run at every corner, and its planted faults have none of integ2.
+
+Design failures
+---------------
+
+Common-mode capacitor tracks
+   The first build failed LVS of integ2 and of ota2: refbp and refbn were merged into outp. The
+   bottom-plate tracks under the common-mode capacitors are placed a fixed offset below each plate, and
+   with the two plate sizes of ota2 (8.17 and 5.77 um) the tracks of outp and refbp came 0.19 um apart
+   and overlapped. The offsets now put the tracks 0.81 um apart, p and n at one height each.
+
+p/n coupling of the first cut
+   The first clean build coupled outn 1.39 fF to vbp against 0.04 fF for outp, and foldn 14.3 fF to
+   tail against 10.6 fF for foldp, because one output track had a bias track beside it and the
+   innermost trunks of the column had tail on one side and vbcn on the other. The channels of ota2 now
+   give every output track a supply track on both sides, and the middle of the column ends in a cascode
+   bias line on each side. foldn still has 2.4 fF more to tail than foldp.
