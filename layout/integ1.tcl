@@ -81,6 +81,16 @@ set shared {outp outn vcm p1 p1b p2 p2b avdd avss}
 trunks $sc1_top $shared
 set sc1_reach $reach
 
+# sc1's own pins, so that the cell can be extracted alone
+foreach net {vinp vinn vrefp vrefn vcm sump summ outp outn p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb
+             rst rstb avdd avss} {
+    set x [dict get $trunk $net]
+    lassign [dict get $reach $net] low high
+    set y [expr {($low + $high) / 2.0}]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.5}] [expr {$x + 0.15}] [expr {$y + 0.5}]
+    label $net c metal4
+}
+
 # ota1: each matched pair in two halves, A B left and B A right of the column, dummies at the
 # row ends
 
