@@ -16,6 +16,7 @@ SOURCES = {
 
 
 EXTRACTED = re.compile(r"^\* (\S+), extracted\b", re.M)
+CELL = re.compile(r"^\* ([A-Za-z0-9_]+)$", re.M)
 
 
 class TableError(Exception):
@@ -75,14 +76,16 @@ def worst(spec, entries):
 
 
 def extracted_cells(spec_folders):
-    """{bench: cells that its netlist held as extracted}, from the cells.spice of each run folder."""
+    """{bench: (cells held as extracted, cells held as schematics)}, from the cells.spice of each run."""
     benches = {}
     for folder in spec_folders:
         for path in sorted(Path(folder).glob("*/*/cells.spice")):
             bench = path.parent.parent.name
-            cells = EXTRACTED.findall(path.read_text())
-            benches.setdefault(bench, set()).update(cells)
-    return benches
+            text = path.read_text()
+            extracted, schematic = benches.setdefault(bench, (set(), set()))
+            extracted.update(EXTRACTED.findall(text))
+            schematic.update(CELL.findall(text))
+    return {bench: (extracted, schematic - extracted) for bench, (extracted, schematic) in benches.items()}
 
 
 def limit_text(spec):
@@ -98,8 +101,13 @@ def source_text(spec, extracted):
     bench = spec["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
-    cells = ", ".join(sorted(extracted.get(bench, ())))
-    netlist = f"extracted {cells}, other blocks schematic" if cells else "schematic"
+    drawn, schematic = extracted.get(bench, (set(), set()))
+    if drawn and schematic:
+        netlist = f"extracted {', '.join(sorted(drawn))}; schematic {', '.join(sorted(schematic))}"
+    elif drawn:
+        netlist = "extracted"
+    else:
+        netlist = "schematic"
     if spec["figure"].endswith("model_agree_pct_fs"):
         return f"model against transistors ({netlist})"
     if bench == "model_sndr":

@@ -48,11 +48,18 @@ class FiguresTableTest(unittest.TestCase):
     def test_extracted_cells_are_read_from_the_run(self):
         folder = self.path / "spec" / "ota1_ac" / "tt"
         folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text("* The cells of bench ota1_ac\n* ota1, extracted by the project\n* bias\n")
+        (folder / "cells.spice").write_text("* The cells of bench ota1_ac\n* ota1, extracted by the project\n"
+                                            "* ota1\n.subckt ota1 a b\n* bias\n.subckt bias c\n")
+        folder = self.path / "spec" / "comp_offset" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench comp_offset\n* comp, extracted by Magic\n"
+                                            ".subckt comp a b\n")
         cells = figures.extracted_cells([self.path / "spec"])
-        self.assertEqual(cells, {"ota1_ac": {"ota1"}})
+        self.assertEqual(cells, {"ota1_ac": ({"ota1"}, {"bias"}), "comp_offset": ({"comp"}, set())})
         spec = {"name": "gain", "figure": "ota1_ac.gain_min_db", "min": 60}
-        self.assertEqual(figures.source_text(spec, cells), "extracted ota1, other blocks schematic")
+        self.assertEqual(figures.source_text(spec, cells), "extracted ota1; schematic bias")
+        spec = {"name": "offset", "figure": "comp_offset.offset_mv", "max": 8}
+        self.assertEqual(figures.source_text(spec, cells), "extracted")
         spec = {"name": "gap", "figure": "clkgen_timing.gap_min_ns", "min": 5}
         self.assertEqual(figures.source_text(spec, cells), "schematic")
 
