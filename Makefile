@@ -52,11 +52,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # Magic extracts every finger as a device of its own, which doubles the time of a whole-modulator
 # run, so the simulated netlists have each set of parallel fingers merged back into one device
-EXTRACTED := build/extracted/integ1_merged.spice build/extracted/ota1_merged.spice build/extracted/sc1_merged.spice
+MERGED := integ1 ota1 sc1 integ2 ota2 sc2
+EXTRACTED := $(MERGED:%=build/extracted/%_merged.spice)
 extracted: $(EXTRACTED)
 
 build/extracted/integ1.spice build/extracted/ota1.spice build/extracted/sc1.spice &: build/layout/integ1.gds $(LVS_NETLISTS)
 	signoff extract signoff/modulator.toml integ1 ota1 sc1 -D integ1_netlist= -D ota1_netlist= -D sc1_netlist=
+
+build/extracted/integ2.spice build/extracted/ota2.spice build/extracted/sc2.spice &: build/layout/integ2.gds $(LVS_NETLISTS)
+	signoff extract signoff/modulator.toml integ2 ota2 sc2 -D integ2_netlist= -D ota2_netlist= -D sc2_netlist=
 
 build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py
 	python3 scripts/merge_fingers.py $< $@

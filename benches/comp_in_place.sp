@@ -1,5 +1,4 @@
 * comparator offset and kickback with integrator 2 as its source, one mismatch sample a run
-.include ../spice/integ2.spice
 
 * the solver settings of the modulator fixture
 .options klu cshunt=1e-15
@@ -53,7 +52,7 @@ Rideal_n inn_ideal inn {rideal}
 
 xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ck avdd avss clkgen
 xbias ibias vbp vbcp vbn vbcn avdd avss bias
-xi2 v1p v1n vrefp vrefn vcm v2p v2n vbp vbcp vbn vbcn
+xi2 v1p v1n vrefp vrefn vcm v2p v2n sum2p sum2m sum2m sum2p vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ2
 xcmp inp inn p1 p1b rst y yb avdd avss comp
 xdac y p2d dacp dacpb dacn dacnb avdd avss dacsel
@@ -80,7 +79,7 @@ xout y ck bs clkd dvdd avss outbuf
 xload_bs bs 0 cparasitic c=20f
 xload_clkd clkd 0 cparasitic c=20f
 
-.ic v(v2p)=1.5 v(v2n)=1.5 v(xi2.sump)=1.5 v(xi2.summ)=1.5 v(xi2.xota.cmc)=0.9
+.ic v(v2p)=1.5 v(v2n)=1.5 v(sum2p)=1.5 v(sum2m)=1.5 v(xi2.xota.cmc)=0.9
 .ic v(p1)=0 v(p1d)=0 v(p2)={vdd} v(p2d)={vdd} v(y)=0 v(yb)={vdd}
 
 .control

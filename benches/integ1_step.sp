@@ -1,5 +1,4 @@
 * integrator 1 settling after a 1 V differential input step and after the largest step
-.include ../spice/integ2.spice
 
 .include solver.inc
 
@@ -61,7 +60,7 @@ xclk clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ck avdd avss clkgen
 xbias ibias vbp vbcp vbn vbcn avdd avss bias
 xi1 vinp vinn vrefp vrefn vcm v1p v1n sum1p sum1m sum1m sum1p vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ1
-xi2 v1p v1n vrefp vrefn vcm v2p v2n vbp vbcp vbn vbcn
+xi2 v1p v1n vrefp vrefn vcm v2p v2n sum2p sum2m sum2m sum2p vbp vbcp vbn vbcn
 + p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ2
 xdac y p2d dacp dacpb dacn dacnb avdd avss dacsel
 

@@ -47,22 +47,15 @@ Vrstb rstb_source 0 0
 Rrstb rstb_source rstb 50
 
 xbias ibias vbp vbcp vbn vbcn avdd avss bias
-xsc vinp vinn vrefp vrefn vcm sump summ outp outn p1 p1b p1d p1db p2 p2b
-+ dacp dacpb dacn dacnb rst rstb avdd avss sc2
-xota inp inn outp outn vcm vbp vbcp vbn vbcn p1 p1b p2 p2b avdd avss ota2
+xi2 vinp vinn vrefp vrefn vcm outp outn sump summ inp inn vbp vbcp vbn vbcn
++ p1 p1b p1d p1db p2 p2b dacp dacpb dacn dacnb rst rstb avdd avss integ2
 
-* differential loop broken between the summing nodes and the amplifier inputs, with a
-* voltage and a current test source on each side for the double-injection method
+* differential loop broken between the summing nodes and the amplifier input pins of integ2,
+* with a voltage and a current test source on each side for the double-injection method
 Vbreakp inp summ dc 0 ac 0
 Vbreakn inn sump dc 0 ac 0
 Ibreakp 0 inp dc 0 ac 0
 Ibreakn 0 inn dc 0 ac 0
-
-* wire loads as in integ2
-xw_sump sump avss cparasitic c=8f
-xw_summ summ avss cparasitic c=8f
-xw_outp outp avss cparasitic c=15f
-xw_outn outn avss cparasitic c=15f
 
 * comparator input and v2 wiring, estimated
 xload_v2p outp avss cparasitic c=30f
@@ -73,7 +66,7 @@ xload_v2n outn avss cparasitic c=30f
 Lsump sump holdp 1t
 Lsumm summ holdn 1t
 Btie cm_tie 0 v=v(vbn)+0.5*(v(outp)+v(outn))-v(vcm)
-Ltie cm_tie xota.cmc 1t
+Ltie cm_tie xi2.xota.cmc 1t
 
 * the hold sources set the charge on Ci at dc, so the outputs sit at vcm plus and minus
 * the hold while the summing nodes stay at vcm
@@ -84,20 +77,27 @@ Vholdn outn holdn dc 0
 * replaced by a test current of the same gain. The low-pass that feeds the cancellation
 * is an inductor into 1 ohm, so cmc_dc equals cmc exactly at dc; with 1 Mohm and 1 F the
 * operating point of the cancelled loop landed on a false solution (ff_cold, 13 uA).
-Ecmc_buffer cmc_buffer 0 xota.cmc 0 1
+Ecmc_buffer cmc_buffer 0 xi2.xota.cmc 0 1
 Lcmc_dc cmc_buffer cmc_dc 1meg
 Rcmc_dc cmc_dc 0 1
-Gcancelp avss xota.foldp xota.cmc cmc_dc 0
-Gcanceln avss xota.foldn xota.cmc cmc_dc 0
+Gcancelp avss xi2.xota.foldp xi2.xota.cmc cmc_dc 0
+Gcanceln avss xi2.xota.foldn xi2.xota.cmc cmc_dc 0
 Vtest vtest 0 dc 0 ac 0
-Gtestp xota.foldp avss vtest 0 0
-Gtestn xota.foldn avss vtest 0 0
+Gtestp xi2.xota.foldp avss vtest 0 0
+Gtestn xi2.xota.foldn avss vtest 0 0
+
+* the extracted cell has no single cmfb device to read gm from, so gm comes from a 1 Hz run with
+* cmc driven by a test current and each fold node held at ac ground by 1 F
+Idrive 0 xi2.xota.cmc dc 0 ac 0
+Cshortp xi2.xota.foldp 0 1e-21
+Cshortn xi2.xota.foldn 0 1e-21
 
 .include loop_gain.inc
 
 .nodeset v(outp)=1.5 v(outn)=1.5 v(inp)=1.5 v(inn)=1.5 v(sump)=1.5 v(summ)=1.5
-+ v(xota.tail)=2.3 v(xota.foldp)=0.35 v(xota.foldn)=0.35 v(xota.srcp)=2.7 v(xota.srcn)=2.7
-+ v(xota.cmc)=0.8 v(xota.reftp)=0.8 v(xota.reftn)=0.8 v(xota.refbp)=1.5 v(xota.refbn)=1.5
++ v(xi2.xota.tail)=2.3 v(xi2.xota.foldp)=0.35 v(xi2.xota.foldn)=0.35 v(xi2.xota.srcp)=2.7
++ v(xi2.xota.srcn)=2.7 v(xi2.xota.cmc)=0.8 v(xi2.xota.reftp)=0.8 v(xi2.xota.reftn)=0.8
++ v(xi2.xota.refbp)=1.5 v(xi2.xota.refbn)=1.5
 
 .control
 let hi = cs_vdd
@@ -160,7 +160,7 @@ foreach hold 0 0.8 -0.8
     let level = hi*(1-on_rst)
     alter vrstb dc = $&level
 
-    * operating point and cmfb device gm
+    * operating point
     alter gcancelp gain = 0
     alter gcanceln gain = 0
     alter gtestp gain = 0
@@ -176,9 +176,22 @@ foreach hold 0 0.8 -0.8
     if hold_err > $worst_hold
       set worst_hold = $&hold_err
     end
-    set gm_p = $&@n.xota.xm12.nsg13_hv_nmos[gm]
-    set gm_n = $&@n.xota.xm13.nsg13_hv_nmos[gm]
-    echo "hold $hold V, phase $phase: out cm error $&cm_err mV, hold error $&hold_err mV, cmfb gm $gm_p $gm_n"
+    set cm_err = $&cm_err
+    set hold_err = $&hold_err
+
+    * cmfb device gm: the fold node takes j 2 pi C v(fold) = -gm v(cmc)
+    alter @idrive[acmag] = 1e-12
+    alter cshortp = 1
+    alter cshortn = 1
+    ac lin 1 1 1
+    let gm_p = 2*pi*imag(v(xi2.xota.foldp)/v(xi2.xota.cmc))
+    let gm_n = 2*pi*imag(v(xi2.xota.foldn)/v(xi2.xota.cmc))
+    set gm_p = $&gm_p
+    set gm_n = $&gm_n
+    alter @idrive[acmag] = 0
+    alter cshortp = 1e-21
+    alter cshortn = 1e-21
+    echo "hold $hold V, phase $phase: out cm error $cm_err mV, hold error $hold_err mV, cmfb gm $gm_p $gm_n"
 
     * differential loop, voltage test then current test
     alter @vbreakp[acmag] = 0.5
@@ -216,7 +229,7 @@ foreach hold 0 0.8 -0.8
     alter gtestp gain = $gm_p
     alter gtestn gain = $gm_n
     ac dec 20 1 10g
-    let loop = cm_loop(v(xota.cmc), v(vtest))
+    let loop = cm_loop(v(xi2.xota.cmc), v(vtest))
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
     meas ac fc_cm when loop_db=0 fall=1

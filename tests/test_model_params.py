@@ -195,8 +195,8 @@ class Bodies(unittest.TestCase):
         self.assertNotIn("AMPLIFIER", text)
         self.assertIn("avdd avss ota2\n", text)
         text = model_params.body(model_params.DECKS / "integrators.sp")
-        self.assertIn(f".include {model_params.ROOT / 'spice' / 'integ2.spice'}", text)
         self.assertIn(f".include {model_params.ROOT / 'benches' / 'solver.inc'}", text)
+        self.assertNotIn(".include ../", text)
 
     def test_missing_body_fails(self):
         with self.assertRaises(MeasurementError):

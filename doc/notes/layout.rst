@@ -886,7 +886,8 @@ selections are the outermost trunks, nmos gates on the left and their complement
 clock trunk lies next to a signal or bias trunk. In every channel the clock tracks lie next to the
 gates they drive, with avss (NMOS) or avdd (PMOS) between them and the signal tracks. The only
 amplifier channel that carries clocks is the one below the common-mode switches, whose sources are
-outp, outn, vcm, vbn and cmc. Every output track of ota2 has a supply track on both sides.
+outp, outn, vcm, vbn and cmc. In the channels of the amplifier rows every output track has a supply
+track on both sides.
 
 No trunk enters the capacitor array. The trunks of the plate nets end on their tracks and buses above
 the array, and the others end at the switch rows.
@@ -948,7 +949,7 @@ Coupling
 
 The table gives the wiring capacitance between the sensitive nets and their largest neighbours, summed
 over the capacitors of the extracted integ2 that ``signoff sim signoff/integ2.toml ota2_loop --corner
-tt`` simulated (build/h3/ota2_loop_tt). Each p figure is set beside the mirrored n figure.
+tt`` simulated. Each p figure is set beside the mirrored n figure.
 
 .. list-table:: p/n coupling of integ2, extracted (fF)
    :header-rows: 1
@@ -1010,8 +1011,8 @@ summing nodes of integrator 2 by their nets one level up (xdut.sum2p, xdut.sum2m
 Results
 -------
 
-``signoff run signoff/integ2.toml --only drc,lvs,pex`` on the tree of this change (on top of commit
-63ddada) gave:
+``signoff run signoff/integ2.toml --only drc,lvs,pex`` on the working tree based on commit 63ddada,
+before it was committed, gave:
 
 .. list-table::
    :header-rows: 1
@@ -1029,7 +1030,7 @@ Results
      - 54,174 um2
 
 ota2_loop on the extracted integ2 and bias, one corner a run (``signoff sim signoff/integ2.toml
-ota2_loop --corner C``, runs in build/h3/ota2_loop_C), 10 uA:
+ota2_loop --corner C``), 10 uA:
 
 .. list-table:: ota2_loop, extracted integ2 and bias
    :header-rows: 1
@@ -1072,7 +1073,7 @@ ota2_loop --corner C``, runs in build/h3/ota2_loop_C), 10 uA:
 
 On the schematic (``--schematic``, the netlists that LVS reads, so without the leaves' wire loads)
 dm_pm_deg is 89.12 degrees at tt, so the drawn cell costs about 1.1 degrees. The whole configuration
-was not run at every corner, and its planted faults have none of integ2.
+was not run at every corner, and signoff/integ2.toml has no planted fault.
 
 Design failures
 ---------------
@@ -1086,6 +1087,6 @@ Common-mode capacitor tracks
 p/n coupling of the first cut
    The first clean build coupled outn 1.39 fF to vbp against 0.04 fF for outp, and foldn 14.3 fF to
    tail against 10.6 fF for foldp, because one output track had a bias track beside it and the
-   innermost trunks of the column had tail on one side and vbcn on the other. The channels of ota2 now
+   innermost trunks of the column had tail on one side and vbcn on the other. The amplifier channels now
    give every output track a supply track on both sides, and the middle of the column ends in a cascode
    bias line on each side. foldn still has 2.4 fF more to tail than foldp.

@@ -393,6 +393,24 @@ bb828bb), against 3.24 mV for the first cut. On the extracted ota1 with merged f
 drawn sources and folding devices have narrower fingers than the schematic (5.5 and 6.5 um against 10
 and 4.3 um), and the fixed-seed draws fall differently on the merged instances, so both can move it.
 
+Phase margin near 90 degrees
+----------------------------
+
+Both loops read about 88 to 95 degrees of differential margin in the integrating phase, more than the
+90 degrees that one pole allows, so at crossover a lead from the feedback network outweighs the lag of
+the fold and cascode nodes. The switches in series with Cs (reference gate and virtual-ground gate,
+about 450 ohm together at tt in sc1_ron) make the feedback factor rise from Ci/(Ci + Cs + Cin), about
+0.61, toward Ci/(Ci + Cin), about 0.88, with a zero at 1/(2 pi R Cs), near 120 MHz, and a pole near
+170 MHz. At the 19.3 MHz phase-2 crossover of ota1 at tt (ota1_loop log) that pair gives about 3
+degrees of lead, and the non-dominant poles lie far enough above crossover that their lag is of the
+same size. This attribution is an estimate from the element values, not a separate run.
+
+The margin shows in time as a response without overshoot. ``signoff sim offline/amplifier_step.toml
+ota1_step --corner ff_cold`` steps the references of integ1 by 10 mV differential with the switches
+frozen in phase 2 (benches/ota1_step.sp, extracted integ1, working tree of commit 2256939). The output
+moves by 5.01 mV, its 10 to 90% rise takes 14.6 ns, and it never passes its final value (overshoot
+under 1e-6 %). A loop with 60 degrees of margin would overshoot by about 9%.
+
 Design failures
 ---------------
 
