@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, and rows U1 to U7 from the review of the drawn integrator and the model plan.
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, and rows W4 and W5 from the review of the plan to draw every block.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,58 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - moderate
      - ref_tone_dbfs subtracts the complex spectrum of the same run without ripple (same input and seed) bin by bin and takes the largest in-band lobe of the difference, harmonic bins included.
      - model_sndr's ref_tone_dbfs, and the tests of scripts/spectrum.py
+   * - V1
+     - The open row of integ1_settle gave a reason that started with 'tool:', but signoff applies its documented rule: a row of kind analog holds only on extracted netlists, and integ1_step also held cells with no layout.
+     - serious
+     - The pending row says so in plain words, and names the cells that are still schematic. It closes once every cell of integ1_step is drawn and listed with its layout in signoff/integ1.toml.
+     - signoff/integ1.toml
+   * - V2
+     - ref_tone_dbfs ran only the -6 dBFS tone. DC inputs of 1 to 8 mV with 1 mV at fs/2 on the reference give in-band tones near -64 dBFS, and the channel mostly measures slow signals.
+     - serious
+     - model_sndr also runs 18 DC inputs from 0.5 mV to 0.9 V, six of them under 10 mV, and prints the worst tone of all as ref_tone_dbfs, with the tone's and the DC inputs' figures beside it. The stretch row stays open with that figure.
+     - model_sndr at every corner (ref_tone_dbfs, ref_tone_dc_dbfs, ref_tone_sine_dbfs), and the tests of dc_tone_dbfs in scripts/spectrum.py
+   * - V3
+     - The capacitor array of integ1 was not common-centroid across its width, a 46 um wire channel split it, six active units had no neighbour on their inner side, and top-plate lines crossed other units' plates.
+     - moderate
+     - See the layout notes of integrator 1 for what is drawn now; integ2 is drawn to the same rules from the start.
+     - DRC, LVS and extraction of integ1 and integ2; the centroid and neighbour tables in the layout notes
+   * - V4
+     - In ota1's channels cmc coupled 12.1 fF to outn but 1.6 fF to outp, clocks ran beside cmc and the bias lines, and no ring enclosed the amplifier.
+     - moderate
+     - See the layout notes of integrator 1; integ2 has mirror-symmetric channels about cmc, clocks outermost behind the supplies, and one ring around ota2.
+     - the p/n coupling tables in the layout notes; ota1_loop_cm and ota2_loop_cm at plus and minus 0.8 V
+   * - V5
+     - decim_tb passed a decimation phase off by one, because its reference is aligned on the strobe itself.
+     - moderate
+     - The testbench checks that the first strobe after every release of rst_n comes on exactly the 130th rising edge of clkd.
+     - decim_tb, and the planted fault tests/faults/decim_strobe_phase.patch (strobe at phase 126), which must fail it
+   * - V6
+     - scripts/setup.sh installed matplotlib with pip into whatever python3 came first, which Debian's own python3 refuses.
+     - moderate
+     - Where python3's standard library is marked externally managed, setup takes Debian's python3-numpy and python3-matplotlib; any other python3 takes them from PyPI.
+     - a clean-clone .ci/run with /usr/bin first on PATH (README, CI time)
+   * - V7
+     - The datasheet put kT/C 4.6 dB under the ideal loop's quantization noise. The ideal loop leaves about 4e-10 V² in band, so kT/C lies about 8.6 dB under it.
+     - minor
+     - The sentence now gives 4.0e-10 V² and 8.7 dB from a named run of the model on its ideal parameters.
+     - make model (84.97 dB on model/params/ideal.params)
+   * - V8
+     - The model's integrator slewed from its old output, while the circuit first jumps the wrong way (0.46 V at ss_hot) and slews about 14 ns. The gain curve was measured to 1.4 V and extrapolated to the row's 1.6 V.
+     - moderate
+     - The block runs measure the wrong-way jump as a fraction of the step (jump_ratio) and the model slews from it. The amplifier runs read the gain at plus and minus 1.6 V.
+     - model_sndr and model_agree at every corner, and the tests of wrong_way_jump and of the model's integrator step
+   * - V9
+     - Both amplifier loops read about 91 degrees of phase margin, more than one pole allows.
+     - note
+     - The amplifier notes estimate the lead from the switch resistance in series with Cs and record a small-step response at ff_cold without overshoot.
+     - offline/amplifier_step.toml (ota1_step at ff_cold), and ota1_loop
+   * - W4
+     - ota2_loop also holds bias, so a configuration that listed integ2 alone would fail its row.
+     - moderate
+     - signoff/integ2.toml lists integ2 and bias with their layouts, and every configuration of kind analog lists every cell that its benches hold.
+     - signoff/integ2.toml, signoff/comp.toml and signoff/integ1.toml
+   * - W5
+     - A dummy finger that shares a diffusion with a cascode pair is an extra device on a signal net, because LVS drops only dummies whose terminals are all on one net.
+     - moderate
+     - Every device, dummy or not, is a generator instance of its own with its own diffusion, and every dummy has all its terminals on a rail.
+     - LVS of every drawn cell
