@@ -1,45 +1,34 @@
 drc off
 source [file join [file dirname [info script]] draw.tcl]
 
-set middle {rstb dacnb dacpb p1db p1b p2b avdd vbp vbcp tail vcm cmc vbn vbcn avss p2 p1 p1d dacp dacn rst}
-set pairs {{sump summ} {vinp vinn} {outp outn} {vrefp vrefn} {bottom_p bottom_n} {inn inp}
-           {top_p top_n} {foldp foldn} {srcp srcn} {refbp refbn} {reftp reftn}}
+# bias and common-mode nets about cmc in the middle, clocks outermost behind avss and avdd
+set middle {vbcn vcm vbn cmc vbp tail vbcp}
+set pairs {{srcp srcn} {foldp foldn} {outp outn} {bottom_p bottom_n} {inn inp} {sump summ}
+           {top_p top_n} {vinp vinn} {refbp refbn} {reftp reftn} {vrefp vrefn} {avss avdd}
+           {rst rstb} {dacp dacpb} {dacn dacnb} {p1d p1db} {p2 p2b} {p1 p1b}}
 trunk_column $middle $pairs
 
 # sc1
 
 start sc1
-set caps {}
 
-# common-centroid array of 1 pF units: Cs (S) 3 and Ci (I) 6 a side, a ring of dummies (d)
-set unit 25.8
-set across 30.0
-set rise 34.0
-set toplines [dict create sump -9.0 top_p -4.5 avss 0.0 top_n 4.5 summ 9.0]
-set bottomlines [dict create outp {-8.0 1.5} bottom_p {-4.0 2.5} avss {0.0 3.5} bottom_n {4.0 4.5} outn {8.0 5.5}]
+# 1 pF units: each side has Ci (I) in the two columns about Cs (S), three rows deep, in a ring of
+# dummies (d)
 set plan {
     {d d d d d d d d}
-    {d In Ip Sp Sn Ip In d}
-    {d Ip Sn In Ip Sp In d}
-    {d Sp In Ip In Ip Sn d}
+    {d Ip Sp Ip In Sn In d}
+    {d Ip Sp Ip In Sn In d}
+    {d Ip Sp Ip In Sn In d}
     {d d d d d d d d}
 }
-set plates {d {avss avss} Sp {top_p bottom_p} Sn {top_n bottom_n} Ip {sump outp} In {summ outn}}
-set half [expr {$column + 2.0 + $across / 2.0}]
-set number 0
-for {set r 0} {$r < 5} {incr r} {
-    set y [expr {10.0 + $r * $rise}]
-    for {set c 0} {$c < 8} {incr c} {
-        set x [expr {$c < 4 ? -$half - (3 - $c) * $across : $half + ($c - 4) * $across}]
-        set kind [lindex $plan $r $c]
-        lassign [dict get $plates $kind] top bottom
-        capacitor c[incr number] $unit $x $y $top $bottom $toplines $bottomlines
-    }
-}
-set y [buses [expr {10.0 + 4 * $rise + $unit / 2.0 + 4.0}] {sump top_p avss top_n summ}]
+set plates {Sp {top_p bottom_p} Sn {top_n bottom_n} Ip {sump outp} In {summ outn}}
+set y [unit_array 25.8 6.0 $plan $plates 0.0]
+set y [array_tracks [expr {$y + 2.0}] {outp/outn bottom_p/bottom_n avss}]
+set y [array_buses [expr {$y + 2.0}] {top_p/top_n sump/summ}]
 
-# switch rows: nmos over the array, pmos above, p side left and n side right
-set y [channel [expr {$y + 1.0}] {avss sump/summ rst vinp/vinn p2 vrefp p1 vcm p1d vrefn dacp dacn}]
+# switch rows: nmos over the array, pmos above, p side left and n side right; clocks nearest the
+# gates, behind a supply track
+set y [channel [expr {$y - 1.0}] {sump/summ vinp/vinn vrefp vcm vrefn avss rst p2 p1 dacn dacp p1d}]
 set y [expr {$y + 2.0}]
 row $y {
     {sg13_hv_nmos m11 5 0.45 1 outp rst sump avss}
@@ -57,7 +46,7 @@ row $y {
     {sg13_hv_nmos m13 5 0.45 1 bottom_n p1d vinn avss}
 }
 set y [channel [expr {[top_of] + 1.0}] {outp/outn bottom_p/bottom_n top_p/top_n}]
-set y [channel [expr {$y + 0.8}] {avdd sump/summ rstb vinp/vinn p2b vrefp p1b vcm p1db vrefn dacpb dacnb}]
+set y [channel [expr {$y + 0.8}] {sump/summ vinp/vinn vrefp vcm vrefn avdd rstb p2b p1b dacnb dacpb p1db}]
 set y [expr {$y + 2.5}]
 row $y {
     {sg13_hv_pmos m12 6 0.45 3 outp rstb sump avdd}
@@ -91,8 +80,9 @@ foreach net {vinp vinn vrefp vrefn vcm sump summ outp outn p1 p1b p1d p1db p2 p2
     label $net c metal4
 }
 
-# ota1: each matched pair in two halves, A B left and B A right of the column, dummies at the
-# row ends
+# ota1: each matched pair in two halves, A B left and B A right of the column, dummies at the row
+# ends; the common-mode switches in a row of their own at the top, away from the output and bias
+# channels
 
 start ota1
 set caps {}
@@ -111,48 +101,30 @@ row $y {
     {sg13_hv_nmos m12b 6.5 2 4 foldp cmc avss avss}
     {sg13_hv_nmos dn1b 5 2 2 avss avss avss avss}
 }
-set y [channel [expr {[top_of] + 1.0}] {foldp avss foldn}]
-set y [channel [expr {$y + 0.8}] {foldp outp vcm p1 vbcn avss vbn p2 cmc outn foldn}]
+set y [channel [expr {[top_of] + 1.0}] {avss foldp vbcn foldn avss}]
 set y [expr {$y + 2.0}]
 row $y {
     {sg13_hv_nmos m9a 5 1 12 outn vbcn foldn avss}
     {sg13_hv_nmos m8a 5 1 12 outp vbcn foldp avss}
     {sg13_hv_nmos dn2a 5 1 2 avss avss avss avss}
-    {sg13_hv_nmos m14 1 0.45 1 refbp p1 vcm avss}
-    {sg13_hv_nmos m16 1 0.45 1 reftp p1 vbn avss}
-    {sg13_hv_nmos m18 1 0.45 1 refbp p2 outp avss}
-    {sg13_hv_nmos m20 1 0.45 1 reftp p2 cmc avss}
 } {
     {sg13_hv_nmos m9b 5 1 12 outn vbcn foldn avss}
     {sg13_hv_nmos m8b 5 1 12 outp vbcn foldp avss}
     {sg13_hv_nmos dn2b 5 1 2 avss avss avss avss}
-    {sg13_hv_nmos m22 1 0.45 1 refbn p1 vcm avss}
-    {sg13_hv_nmos m24 1 0.45 1 reftn p1 vbn avss}
-    {sg13_hv_nmos m26 1 0.45 1 refbn p2 outn avss}
-    {sg13_hv_nmos m28 1 0.45 1 reftn p2 cmc avss}
 }
-set y [channel [expr {[top_of] + 1.0}] {outp refbp reftp avss reftn refbn outn}]
-set y [channel [expr {$y + 0.8}] {srcp outp vcm p1b vbcp avdd vbn p2b cmc outn srcn}]
+set y [channel [expr {[top_of] + 1.0}] {avss outp avss outn avss}]
+set y [channel [expr {$y + 0.8}] {avdd srcp vbcp srcn avdd}]
 set y [expr {$y + 2.5}]
 row $y {
     {sg13_hv_pmos m7a 5 0.5 12 outn vbcp srcn avdd}
     {sg13_hv_pmos m6a 5 0.5 12 outp vbcp srcp avdd}
     {sg13_hv_pmos dp1a 5 0.5 2 avdd avdd avdd avdd}
-    {sg13_hv_pmos m15 2 0.45 1 refbp p1b vcm avdd}
-    {sg13_hv_pmos m17 2 0.45 1 reftp p1b vbn avdd}
-    {sg13_hv_pmos m19 2 0.45 1 refbp p2b outp avdd}
-    {sg13_hv_pmos m21 2 0.45 1 reftp p2b cmc avdd}
 } {
     {sg13_hv_pmos m7b 5 0.5 12 outn vbcp srcn avdd}
     {sg13_hv_pmos m6b 5 0.5 12 outp vbcp srcp avdd}
     {sg13_hv_pmos dp1b 5 0.5 2 avdd avdd avdd avdd}
-    {sg13_hv_pmos m23 2 0.45 1 refbn p1b vcm avdd}
-    {sg13_hv_pmos m25 2 0.45 1 reftn p1b vbn avdd}
-    {sg13_hv_pmos m27 2 0.45 1 refbn p2b outn avdd}
-    {sg13_hv_pmos m29 2 0.45 1 reftn p2b cmc avdd}
 }
-set y [channel [expr {[top_of] + 1.0}] {outp refbp reftp avdd reftn refbn outn}]
-set y [channel [expr {$y + 0.8}] {avdd vbp}]
+set y [channel [expr {[top_of] + 1.0}] {avdd outp avdd outn avdd vbp}]
 set y [expr {$y + 2.5}]
 row $y {
     {sg13_hv_pmos m1a 10 1 11 tail vbp avdd avdd}
@@ -165,8 +137,8 @@ row $y {
     {sg13_hv_pmos m4b 5.5 1 10 srcp vbp avdd avdd}
     {sg13_hv_pmos dp2b 5.5 1 2 avdd avdd avdd avdd}
 }
-set y [channel [expr {[top_of] + 1.0}] {srcp tail avdd srcn}]
-set y [channel [expr {$y + 0.8}] {inn tail inp}]
+set y [channel [expr {[top_of] + 1.0}] {srcp tail srcn}]
+set y [channel [expr {$y + 0.8}] {avdd inn avdd inp avdd}]
 set y [expr {$y + 2.5}]
 
 # input pair in wells of its own, tied to the tail
@@ -181,9 +153,33 @@ row $y {
 }
 set y [channel [expr {[top_of] + 1.0}] {foldn tail foldp}]
 
-# common-mode feedback capacitors: Cc (0.4 pF) near the column, refresh (0.1 pF) outside
+# common-mode switches: clock tracks nearest the gates, avss between them and the signal tracks
+set y [channel [expr {$y + 0.8}] {outp/outn vcm vbn cmc avss p1 p2 p1b p2b avdd}]
+set y [expr {$y + 2.5}]
+row $y {
+    {sg13_hv_nmos m20 1 0.45 1 reftp p2 cmc avss}
+    {sg13_hv_pmos m21 2 0.45 1 reftp p2b cmc avdd}
+    {sg13_hv_nmos m18 1 0.45 1 refbp p2 outp avss}
+    {sg13_hv_pmos m19 2 0.45 1 refbp p2b outp avdd}
+    {sg13_hv_nmos m16 1 0.45 1 reftp p1 vbn avss}
+    {sg13_hv_pmos m17 2 0.45 1 reftp p1b vbn avdd}
+    {sg13_hv_nmos m14 1 0.45 1 refbp p1 vcm avss}
+    {sg13_hv_pmos m15 2 0.45 1 refbp p1b vcm avdd}
+} {
+    {sg13_hv_nmos m28 1 0.45 1 reftn p2 cmc avss}
+    {sg13_hv_pmos m29 2 0.45 1 reftn p2b cmc avdd}
+    {sg13_hv_nmos m26 1 0.45 1 refbn p2 outn avss}
+    {sg13_hv_pmos m27 2 0.45 1 refbn p2b outn avdd}
+    {sg13_hv_nmos m24 1 0.45 1 reftn p1 vbn avss}
+    {sg13_hv_pmos m25 2 0.45 1 reftn p1b vbn avdd}
+    {sg13_hv_nmos m22 1 0.45 1 refbn p1 vcm avss}
+    {sg13_hv_pmos m23 2 0.45 1 refbn p1b vcm avdd}
+}
+set y [channel [expr {[top_of] + 1.0}] {refbp/refbn reftp/reftn}]
+
+# common-mode feedback capacitors: sense (0.4 pF) near the column, refresh (0.1 pF) outside
 set toplines [dict create cmc 0.0 reftp 0.0 reftn 0.0]
-set bottomlines [dict create outp {0.0 1.5} refbp {0.0 2.5} refbn {0.0 3.5} outn {0.0 4.5}]
+set bottomlines [dict create outp {0.0 1.5} refbp {0.0 3.5} refbn {0.0 3.5} outn {0.0 1.5}]
 set y [expr {$y + 6.0 + 9.0}]
 set x [expr {$column + 2.0 + 8.8}]
 capacitor c1 16.33 [expr {-$x}] $y cmc outp $toplines $bottomlines
@@ -193,9 +189,15 @@ capacitor c3 8.165 [expr {-$x}] $y reftp refbp $toplines $bottomlines
 capacitor c4 8.165 $x $y reftn refbn $toplines $bottomlines
 set y [buses [expr {$y + 9.0 + 4.0}] {reftp cmc reftn}]
 wire
-set ota1_bottom -1.0
+set ota1_bottom -5.0
 trunks $ota1_bottom $shared
 set ota1_reach $reach
+
+# one substrate ring around the whole amplifier
+select top cell
+lassign [selection] x0 y0 x1 y1
+select clear
+substrate_ring [expr {$x0 - 2.0}] -3.0 [expr {$x1 + 2.0}] [expr {$y + 1.0}] [dict get $trunk avss]
 
 # ota1's own pins, so that the cell can be extracted alone
 foreach net {inp inn outp outn vcm vbp vbcp vbn vbcn p1 p1b p2 p2b avdd avss} {

@@ -2,75 +2,234 @@ Layout of integrator 1
 ======================
 
 Integrator 1 is drawn as one top cell, integ1, by the Magic script layout/integ1.tcl (``make layout``,
-which writes build/layout/integ1.gds). The cell holds two subcells, sc1 and ota1, and joins them in the
-top cell. Every transistor and capacitor comes from the kit's Magic generators (sg13_hv_nmos,
-sg13_hv_pmos and cap_cmim through ``magic::gencell``), each transistor with its own guard ring.
+which writes build/layout/integ1.gds) with the shared procedures of layout/draw.tcl. The cell holds two
+subcells, sc1 and ota1, and joins them in the top cell. It is drawn the way integrator 2 is, with the
+device sizes of integrator 1. Every transistor and capacitor comes from the kit's Magic generators
+(sg13_hv_nmos, sg13_hv_pmos and cap_cmim through ``magic::gencell``), each transistor with its own
+guard ring.
 
 Floorplan
 ---------
 
-The cell is 280 um wide and 394 um tall. sc1 fills the lower part: the capacitor array at
-the bottom, a row of NMOS switches above it and a row of PMOS switches above that. ota1 sits on top in
-five device rows (NMOS folding sources, NMOS cascodes with the common-mode switches, PMOS cascodes with
-their switches, PMOS sources and tail, input pair) and one row with the four common-mode feedback
-capacitors.
+The cell is 258.0 um wide and 385.8 um tall (99,529 um2). It is mirrored about its centre line, with
+the p side on the left. sc1 fills the lower 221.6 um: the capacitor array at the bottom (y = 0 to
+159 um), then the Metal3 tracks and TopMetal1 buses that take the plates to their trunks, a row of NMOS
+switches (y = 183.6 to 191.4 um) and a row of PMOS switches (207.4 to 216.9 um). ota1 sits above in six
+device rows: NMOS folding sources with the common-mode devices, NMOS cascodes, PMOS cascodes, PMOS
+sources with the tail, the input pair in wells of its own tied to the tail, and the common-mode
+switches. The four common-mode capacitors lie above the switches.
 
-Every net has a vertical Metal4 trunk in one column at the centre line. Nets of the positive side
-(sump, outp, top_p, bottom_p, vinp, foldp and so on) lie left of the shared nets and their negative
-partners lie at the mirrored place on the right. Devices of the positive side are placed left of the
-column and those of the negative side at the mirrored place on the right. Each device takes its drain
-stripes up to a Metal3 strap over its guard ring and its source, gate and body down. Metal4 risers join
-them to a Metal3 track of each net in the channel between two rows, and each track ends on its trunk.
-In sc1 the two nets of each one-sided pair (sump and summ, outp and outn, the plate nets and the inputs)
-share one track height, mirrored about the column.
+A substrate ring on avss (1 um of p+ tap) encloses the whole of ota1, 184.2 um wide on its centre line.
+Its lower side runs at y = 225.4 um, 8.1 um above the PMOS switch row of sc1, and it joins the avss
+trunk once, at that side.
 
-The top plates (TopMetal1) of the capacitor units are joined by TopMetal2 lines over each column of
-units to TopMetal1 buses above the array. The bottom plates (Metal5) have a Metal5 tab into the gap
-below their row, where Metal3 lines run. The buses and lines end on the trunks. The two nets of the
-virtual-ground pair (sump, summ) and of the output pair (outp, outn) never run next to each other: their
-trunks lie on opposite sides of the column, their tracks in sc1 are mirrored on the two sides, and in
-every channel of ota1 and every group of capacitor lines and buses at least two other nets lie between
-them.
+Every net has a vertical Metal4 trunk in one column on the centre line. The middle of the column holds
+the bias and common-mode nets with cmc in the centre (vbcn, vcm, vbn, cmc, vbp, tail, vbcp). The p/n
+pairs follow outward, mirrored about cmc, then avss on the left and avdd on the right, and the phases and
+reference selections are the outermost trunks, NMOS gates on the left and their complements on the
+right. No clock trunk lies next to a signal or bias trunk. Each device takes its drain stripes up to a
+Metal3 strap over its guard ring and its source, gate and body down, and Metal4 risers join them to a
+Metal3 track of its net in the channel between two rows. In every channel the clock tracks lie next to
+the gates they drive, with avss (NMOS) or avdd (PMOS) between them and the signal tracks. The only
+amplifier channel that carries clocks is the one below the common-mode switches, whose sources are
+outp, outn, vcm, vbn and cmc. In the channels of the amplifier rows every output track has a supply
+track on both sides.
+
+No trunk enters the capacitor array. The trunks of the plate nets end on their tracks and buses above
+the array, and the others end at the switch rows.
+
+Capacitor array
+---------------
+
+The 1 pF units are 25.8 um square (27.0 um with the Metal5 plate) with a gap of 6 um, a pitch of
+33.0 um. Each side has Cs (3 units) in one column and Ci (6 units) in the two columns beside it, three
+rows deep, so the core of the array is Ip Sp Ip In Sn In in each of its three rows. A ring of 22 dummy
+units surrounds the core, with both plates of every dummy on avss. Each active unit takes its top plate
+(TopMetal1) out to a TopMetal2 line and its bottom plate (Metal5) to a Metal4 line, both in the gap on
+its outer side, and units of one column share these lines, since they are on the same nets. No line
+runs over another unit's plate. The lines run up between the dummies of the top row to the tracks and
+buses above the array. The centre gap holds only the avss riser of the dummies. Each dummy is strapped
+to its neighbours in Metal5 and TopMetal1, with a TopVia1 in each strap.
+
+Unit centres and nets were read from Magic's extraction of the flattened sc1 of build/layout/integ1.gds,
+which gives the position and the terminal nets of every device. The plate nets of Cs carry no label in
+sc1, and LVS matches them to top_p, bottom_p, top_n and bottom_n.
+
+.. list-table:: Capacitor centroids of sc1 (um)
+   :header-rows: 1
+
+   * - capacitor
+     - units (x, each at y = 46.5, 79.5 and 112.5)
+     - centroid, redrawn
+     - centroid, previous drawing
+   * - Ci p (sump, outp)
+     - -82.5, -16.5
+     - (-49.50, 79.50)
+     - (-5.00, 78.00)
+   * - Cs p (top_p, bottom_p)
+     - -49.5
+     - (-49.50, 79.50)
+     - (-22.20, 78.00)
+   * - Ci n (summ, outn)
+     - 16.5, 82.5
+     - (49.50, 79.50)
+     - (5.00, 78.00)
+   * - Cs n (top_n, bottom_n)
+     - 49.5
+     - (49.50, 79.50)
+     - (22.20, 78.00)
+   * - dummies (avss)
+     - the 16 units of the top and bottom rows and the two outer units of each core row
+     - (0.00, 79.50)
+     - (0.00, 78.00)
+
+Cs and Ci of each side share one centroid, and the two sides are mirror images. In the previous
+drawing the centroid of Ci p lay 5.0 um from the centre of the array and 17.2 um from that of Cs p,
+because a 46 um channel of wiring split the array in two.
+
+The neighbours of each active unit, on the same extraction (d is a dummy, Cs p and Cs n stand for the
+top_p and top_n units):
+
+.. list-table:: Four-side neighbours of the active units
+   :header-rows: 1
+
+   * - unit (x, y)
+     - left
+     - right
+     - above
+     - below
+   * - Ci p (-82.5, 112.5), (-82.5, 79.5), (-82.5, 46.5)
+     - d
+     - Cs p
+     - d, Ci p, Ci p
+     - Ci p, Ci p, d
+   * - Cs p (-49.5, 112.5), (-49.5, 79.5), (-49.5, 46.5)
+     - Ci p
+     - Ci p
+     - d, Cs p, Cs p
+     - Cs p, Cs p, d
+   * - Ci p (-16.5, 112.5), (-16.5, 79.5), (-16.5, 46.5)
+     - Cs p
+     - Ci n
+     - d, Ci p, Ci p
+     - Ci p, Ci p, d
+   * - Ci n (16.5, 112.5), (16.5, 79.5), (16.5, 46.5)
+     - Ci p
+     - Cs n
+     - d, Ci n, Ci n
+     - Ci n, Ci n, d
+   * - Cs n (49.5, 112.5), (49.5, 79.5), (49.5, 46.5)
+     - Ci n
+     - Ci n
+     - d, Cs n, Cs n
+     - Cs n, Cs n, d
+   * - Ci n (82.5, 112.5), (82.5, 79.5), (82.5, 46.5)
+     - Cs n
+     - d
+     - d, Ci n, Ci n
+     - Ci n, Ci n, d
+
+Every active unit has a unit or a dummy on all four sides. The common-mode capacitors of ota1 are
+mirrored as well: the sense capacitors (0.4 pF) at x = -30.400 and 30.400 um and the refresh capacitors
+(0.1 pF) at x = -46.900 and 46.905 um, read from the instance positions. The 5 nm is the rounding of
+the plate corner to the manufacturing grid.
 
 Matching
 --------
 
-The 18 units of sc1 (1 pF, 25.8 um square, Cs 3 and Ci 6 on each side) form a 6 by 3 core inside a ring
-of 22 dummy units, whose plates are tied to avss. The core is the mirror image of itself about the
-column, with the sides swapped:
-
-.. list-table:: Capacitor core, top row first (Sp, Sn Cs; Ip, In Ci; positive, negative side)
-   :header-rows: 0
-
-   * - Sp
-     - In
-     - Ip
-     - In
-     - Ip
-     - Sn
-   * - Ip
-     - Sn
-     - In
-     - Ip
-     - Sp
-     - In
-   * - In
-     - Ip
-     - Sp
-     - Sn
-     - Ip
-     - In
-
-Each Ci has its centroid at the centre of the core. A Cs of three units cannot have it on a grid with
-an even number of columns, so Cs_p and Cs_n sit half a column to either side of the centre, in the
-middle row. Cs_p and Ci_p share their vertical centroid.
-
 In ota1 every matched pair (input pair M2/M3, sources M4/M5, PMOS cascodes M6/M7, NMOS cascodes M8/M9,
-folding sources M10/M11 and M12/M13) is split into two halves of equal width, placed A B on the left
-and B A on the right of the column, so each pair is common-centroid. The tail M1 is split in the same
-way. Every row of matched devices ends in a dummy device on each side, with drain, gate and source on
-the supply of its well (tail for the input pair). The input pair and its dummies sit in wells of their
-own, tied to tail by their guard rings.
+folding sources M10/M11 and M12/M13) and the tail M1 are split into two halves of equal width, placed
+A B on the left and B A on the right of the column, so each pair is common-centroid. Each of these rows
+ends in a dummy on each side with all four terminals on the supply of its well (tail for the input
+pair). Every device, dummies included, has its own guard ring, so no dummy shares a diffusion with a
+signal net, and the cascode pairs have dummies of their own. The sc1 switches and the common-mode
+switches are placed as mirrored pairs.
+
+Coupling
+--------
+
+The table gives the wiring capacitance between the sensitive nets and their largest neighbours, summed
+over the capacitors of Magic's netlist of integ1 (``make extracted``) for the previous drawing and the
+redrawn cell. Each p figure is set beside the
+mirrored n figure.
+
+.. list-table:: p/n coupling of integ1, extracted (fF), previous drawing and redrawn
+   :header-rows: 1
+
+   * - nets
+     - previous
+     - redrawn
+   * - sump / summ, total
+     - 161.92 / 164.78
+     - 96.02 / 96.94
+   * - sump to summ
+     - 12.25
+     - 1.56
+   * - sump / summ to avss
+     - 75.19 / 79.88
+     - 44.33 / 44.60
+   * - sump / summ to the top plate of its own side, and of the other side
+     - 36.22 / 34.32, 6.84 / 6.48
+     - 20.64 / 20.87, 0 / 0
+   * - sump / summ to outp / outn
+     - 15.65 / 15.04
+     - 16.79 / 16.76
+   * - sump / summ to all clocks
+     - 7.48 / 7.83
+     - 5.23 / 4.66
+   * - inn / inp to tail
+     - 30.94 / 33.99
+     - 26.61 / 27.00
+   * - inn / inp to avss, to avdd
+     - 2.03 / 3.92, 0.01 / 0.01
+     - 2.11 / 4.53, 4.48 / 0.73
+   * - inn to inp
+     - 0.20
+     - 1.76
+   * - outp / outn, total
+     - 217.97 / 222.96
+     - 203.30 / 191.59
+   * - outp to outn
+     - 8.34
+     - 4.62
+   * - outp / outn to cmc
+     - 1.60 / 12.09
+     - 1.70 / 1.89
+   * - outp / outn to vcm
+     - 8.80 / 0.28
+     - 4.03 / 3.40
+   * - outp / outn to avss, to avdd
+     - 97.41 / 104.44, 8.47 / 9.44
+     - 96.58 / 87.78, 15.69 / 13.30
+   * - foldp / foldn to tail
+     - 22.68 / 25.90
+     - 22.62 / 26.36
+   * - foldp / foldn to vbcn
+     - 6.62 / 6.65
+     - 14.77 / 15.04
+   * - foldp to foldn
+     - 7.20
+     - 3.21
+   * - cmc to p2, p2b
+     - 14.66, 13.34
+     - 1.37, 1.16
+   * - vbn to p2, p2b, p1, p1b
+     - 12.23, 10.56, 1.29, 1.43
+     - 0.07, 0.08, 1.44, 1.29
+   * - vbcn to p1, vbcp to p1b
+     - 8.15, 6.83
+     - 0.05, 0.05
+   * - wiring capacitance of integ1
+     - 2294
+     - 1935
+
+cmc now couples 1.70 fF to outp and 1.89 fF to outn, against its 0.4 pF sense capacitors. The clock
+couplings of cmc and vbn that remain are those at the common-mode switches that join these nets to their
+capacitors, and the cascode bias lines have under 0.1 fF to all clocks together. The imbalance at inn
+and inp comes from the gate risers of the input pair, as in integ2: the inn risers cross two avdd tracks
+and the inp track, the inp risers one avdd track. The 3.8 fF is under 0.05% of the capacitance at a
+summing node. outp has 8.8 fF more to avss than outn and 2.4 fF more to avdd, against the 6 pF of Ci
+on each output.
 
 Pins
 ----
@@ -142,44 +301,112 @@ their ngspice log, which is ``* integ1, extracted by Magic`` for the drawn cell.
 Results
 -------
 
-The figures below come from ``signoff run -j 2 signoff/integ1.toml`` at commit 3a311a1, which ended
-in SIGNOFF OPEN. integ1_step simulates integ1 from its extracted netlist and clkgen, bias, integ2 and
-dacsel from their schematics.
+``signoff run`` with a scratch copy of signoff/integ1.toml that lists integ1, ota1 and sc1 on the
+redrawn GDS, ``--only drc,lvs,pex``, before the script replaced the previous one, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - check
-     - result
+     - redrawn
+     - previous drawing (commit 3a311a1)
    * - DRC, the kit's KLayout deck
      - no violation
-   * - LVS
-     - 75 devices and 29 ports match (382 extracted devices, parallel halves merged and shorted dummies
-       dropped)
+     - no violation
+   * - LVS of integ1
+     - match (netgen counts 90 devices and 43 nets on each side, 29 ports; Magic extracts 382 devices)
+     - match (75 devices and 29 ports)
+   * - LVS of ota1 and sc1, each extracted alone from the same GDS
+     - match
+     - match
    * - extraction, capacitance only
-     - 2294 fF of wiring capacitance
+     - 1935 fF of wiring capacitance
+     - 2294 fF
    * - area
+     - 99,529 um2
      - 110,413 um2
-   * - integ1_settle, extracted integ1
-     - 93.3 ns at tt, 124.6 ns at ss_hot, 97.8 ns at ss_cold, 71.7 ns at ff_cold (limit 200 ns)
-   * - planted fault integ1_ci_open
-     - caught by lvs:integ1 (9 units on outp in the layout against 8 in the schematic, one floating top
-       plate)
 
-The row integ1_settle itself fails in that run, because signoff holds a row on a drawn cell open while
-its bench also contains cells that have no layout (clkgen, bias, sc2, ota2, dacsel). The item
-integ1_settle/schematic passes at every corner. The row is listed in the open items.
-After integ1_step took the shared running start, ``signoff run -j 1 signoff/integ1.toml`` at commit
-a9c4e14 gave the same settling times at every corner and again ended in SIGNOFF OPEN, with the planted
-fault caught.
+``make layout extracted`` then built the cell from layout/integ1.tcl and gave the same netlists. The
+benches that hold integrator 1 were run at tt on the extracted netlists before and after the redraw,
+with ``signoff sim signoff/modulator.toml ota1_ac ota1_loop integ1_step --corner tt -j 2``. Every other
+cell is simulated as in signoff/modulator.toml (clkgen from its schematic).
 
-Modulator benches on the extracted cell
----------------------------------------
+.. list-table:: Extracted integ1 and ota1 at tt, previous drawing and redrawn
+   :header-rows: 1
 
-Every figure in this section comes from the extracted netlists of integ1 and ota1 (capacitance only),
-with every other cell from its schematic. The runs are ``signoff sim signoff/modulator.toml BENCH
---corner C -j 1`` at the commit named. Only tt was run for the whole-modulator benches, and tt, ss_hot
-and ff_cold for ota1_ac and ota1_loop.
+   * - bench
+     - figure
+     - 7 uA
+     - 10 uA
+     - 13 uA
+   * - ota1_ac
+     - gain_min_db
+     - 71.69, 71.70
+     - 71.48, 71.49
+     - 70.90, 70.93
+   * - ota1_ac
+     - out_cm_err_mv
+     - 11.55, 11.55
+     - 12.51, 12.51
+     - 13.32, 13.32
+   * - ota1_loop
+     - dm_pm_deg
+     - 92.50, 92.75
+     - 93.87, 94.21
+     - 95.09, 95.50
+   * - ota1_loop
+     - dm_pm_p1_deg, dm_pm_rst_deg
+     - 83.11, 80.91 / 82.86, 80.84
+     - 83.37, 81.10 / 83.17, 81.10
+     - 83.66, 81.39 / 83.48, 81.43
+   * - ota1_loop
+     - cm_pm_deg
+     - 91.87, 92.32
+     - 92.52, 93.03
+     - 93.09, 93.65
+   * - ota1_loop
+     - cm_pm_p1_deg, cm_pm_rst_deg
+     - 94.54, 94.49 / 95.32, 95.20
+     - 95.11, 95.04 / 95.95, 95.80
+     - 95.64, 95.53 / 96.55, 96.36
+   * - ota1_loop
+     - out_cm_err_mv, hold_err_mv
+     - 11.54, 0.330 / 11.54, 0.330
+     - 12.50, 0.327 / 12.50, 0.327
+     - 13.31, 0.328 / 13.31, 0.328
+   * - integ1_step
+     - settle_ns
+     - 118.2, 115.4
+     - 94.7, 92.5
+     - 81.4, 79.6
+   * - integ1_step
+     - settle_large_ns
+     - 142.6, 140.1
+     - 111.1, 109.1
+     - 93.5, 91.8
+
+Each cell gives the previous figure first. The output common-mode error of both benches is a DC figure
+and does not move with the coupling of cmc. ota1_offset on the redrawn ota1 (``signoff sim
+signoff/modulator.toml ota1_offset --corner tt -j 2``, 30 fixed-seed samples) gave a sigma of 1.63 mV and
+a three-sigma figure of 4.78 mV, against 4.81 mV on the previous drawing and the row's 5 mV. The other
+corners and signoff/integ1.toml as a whole were not run on the redrawn cell.
+
+The three planted faults that change integ1 were applied, each to its own copy of the working tree, and
+built with ``make layout``. integ1_ci_open erases the TopVia2 of the Ci unit at (-82.5, 112.5), and
+``signoff run signoff/integ1.toml --only lvs`` fails on integ1 (9 kinds of cap_cmim in the layout
+against 8 in the schematic, one floating top plate). With integ1_ci_three_units the outer Ci column of
+each side becomes dummies, LVS still matches and ``make extracted`` gives three units a side on sump and
+summ and 28 units with both plates on avss. ota1_cascode_bias is described below. The model and bench
+runs that these two faults must fail were not repeated on the redrawn cell.
+
+Benches on the previous drawing
+-------------------------------
+
+Every figure in this section comes from the extracted netlists of the previous drawing of integ1 and
+ota1 (capacitance only), before the array and the channels were redrawn, with every other cell from its
+schematic. Results above gives the redrawn cell at tt. The runs are ``signoff sim signoff/modulator.toml
+BENCH --corner C -j 1`` at the commit named. Only tt was run for the whole-modulator benches, and tt,
+ss_hot and ff_cold for ota1_ac and ota1_loop.
 
 .. list-table:: Extracted figures at tt
    :header-rows: 1
@@ -404,13 +631,17 @@ Planted fault
 ^^^^^^^^^^^^^
 
 The fault ota1_cascode_bias puts the gates of the NMOS cascodes on ``vbn`` in xschem/ota1.sch and in the
-layout script alike. Applied to a copy of the project at commit 6e4cca4 and built with its build line,
-LVS of ota1 and of integ1 still matches uniquely (``signoff extract signoff/modulator.toml ota1 integ1``),
-and ota1_ac on the extracted ota1 gives 40.8 dB of gain_min_db and 112 mV of out_cm_err_mv at ss_hot and
-10 uA (``signoff sim ota1_ac --corner ss_hot --at ibias=10u`` in that copy), so ota1_gain fails as it
-must. With the merged netlist (build line ``make -B build/netlist/ota1.spice extracted``), the same
-check in a clone of commit 4ed170e gave 40.5 to 41.0 dB at ss_hot, so the merge carries the slip too.
-``signoff run signoff/modulator.toml --only faults`` was not run.
+layout script alike. On the redrawn cell the patch also adds a vbn track to the channel below the
+cascode row. Applied to a copy of the working tree with ``make layout``, ``signoff run
+signoff/integ1.toml --only lvs`` and ``make extracted``, LVS of integ1, ota1 and sc1 still matches and
+the extracted ota1 has the cascode gates on vbn. The figures below are those of the previous drawing.
+Applied to a copy of the project at commit 6e4cca4 and built with its build line, LVS of ota1 and of
+integ1 still matches uniquely (``signoff extract signoff/modulator.toml ota1 integ1``), and ota1_ac on
+the extracted ota1 gives 40.8 dB of gain_min_db and 112 mV of out_cm_err_mv at ss_hot and 10 uA
+(``signoff sim ota1_ac --corner ss_hot --at ibias=10u`` in that copy), so ota1_gain fails as it must.
+With the merged netlist (build line ``make -B build/netlist/ota1.spice extracted``), the same check in a
+clone of commit 4ed170e gave 40.5 to 41.0 dB at ss_hot, so the merge carries the slip too. ``signoff run
+signoff/modulator.toml --only faults`` was not run.
 
 
 Design failures
@@ -448,6 +679,20 @@ Run time of the extracted cell
    would have taken CI past two hours. The fingers of each device are now merged into one instance with
    ``ng`` fingers and summed junction areas, and dummies whose four terminals share one net are left
    out, which is exact for them. Run time is back at 4.8 s a cycle.
+
+Array and channels of the first drawing
+   The first drawing split the array with a 46 um channel of wiring, so the centroid of Ci p lay 5.0 um
+   from the centre of the array and 17.2 um from that of Cs p, six active units had no neighbour on
+   their inner side, and top-plate lines ran over other units' plates (12 fF between sump and summ). In
+   ota1 cmc coupled 12.1 fF to outn against 1.6 fF to outp, and p2 and p2b ran beside cmc and vbn. The
+   cell was redrawn like integrator 2: Cs in a column between the two Ci columns of its side, lines in
+   each unit's outer gap, channels mirrored about cmc with the clocks next to their gates behind a
+   supply track, and one substrate ring around ota1.
+
+Cascode-bias fault on the redrawn cell
+   The fault patch rewritten for the redrawn script stopped with "no track of vbn down", because the
+   nearest vbn track lay in the channel below the folding sources, more than 20 um from the cascode
+   gates. The patch now adds a vbn track to the channel below the cascode row.
 
 
 Layout of the comparator
