@@ -65,10 +65,14 @@ build/extracted/integ2.spice build/extracted/ota2.spice build/extracted/sc2.spic
 build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py
 	python3 scripts/merge_fingers.py $< $@
 
-png: doc/integ1_layout.png
+SMALL_CELLS := bias clkgen comp dacsel outbuf
+png: doc/integ1_layout.png doc/integ2_layout.png doc/cells_layout.png
 
-doc/integ1_layout.png: build/layout/integ1.gds scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $< $@
+doc/integ%_layout.png: build/layout/integ%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $@ $<
+
+doc/cells_layout.png: $(SMALL_CELLS:%=build/layout/%.gds) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $@ $(SMALL_CELLS:%=build/layout/%.gds)
 
 unit:
 	python3 -m unittest discover -s tests -t . -v

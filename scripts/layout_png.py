@@ -1,6 +1,8 @@
-"""Render the top cell of a GDS file to a small PNG."""
+"""Render the top cell of a GDS file, or several side by side, to a small PNG."""
 
 import sys
+import tempfile
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
@@ -21,12 +23,32 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=900, height=1100):
+GAP_UM = 10.0
+
+
+def side_by_side(paths, out):
+    """One GDS with the top cells of paths in a row, bottoms aligned, GAP_UM apart."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cells")
+    x = 0.0
+    for path in paths:
+        source = db.Layout()
+        source.read(str(path))
+        cell = layout.create_cell(source.top_cell().name)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + GAP_UM
+    layout.write(str(out))
+
+
+def render(gds, png, width, height):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    index = view.load_layout(gds, True)
+    index = view.load_layout(str(gds), True)
     layout = view.cellview(index).layout()
     for (layer, datatype), colour in LAYERS:
         props = lay.LayerPropertiesNode()
@@ -37,9 +59,21 @@ def main(gds, png, width=900, height=1100):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
+    view.save_image(str(png), width, height)
     print(f"{png}: top cell {layout.top_cell().name}, {layout.top_cell().dbbox()}")
 
 
+def main(png, paths):
+    if len(paths) == 1:
+        render(paths[0], png, 900, 1100)
+        return
+    with tempfile.TemporaryDirectory() as folder:
+        combined = Path(folder) / "cells.gds"
+        side_by_side(paths, combined)
+        render(combined, png, 1400, 500)
+
+
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) < 3:
+        sys.exit("usage: layout_png.py OUT.png CELL.gds [CELL.gds ...]")
+    main(sys.argv[1], sys.argv[2:])
