@@ -17,7 +17,7 @@ netlist: $(NETLISTS)
 # the netlists that LVS reads: no wire loads, since the drawn cell carries its own
 LVS_NETLISTS := build/lvs/sc1.spice build/lvs/ota1.spice build/lvs/integ1.spice
 LVS_NETLISTS += build/lvs/sc2.spice build/lvs/ota2.spice build/lvs/integ2.spice build/lvs/bias.spice
-LVS_NETLISTS += build/lvs/comp.spice build/lvs/outbuf.spice build/lvs/dacsel.spice
+LVS_NETLISTS += build/lvs/comp.spice build/lvs/outbuf.spice build/lvs/dacsel.spice build/lvs/clkgen.spice
 lvs-netlist: $(LVS_NETLISTS)
 
 # xschem needs its own folder under HOME, and undo in memory when several start at once

@@ -87,7 +87,7 @@ xdut avdd avss vinp vinn vrefp vrefn vcm ibias clk rst_n y step_circuit
 .ic v(xdut.p1)=0 v(xdut.p1d)=0 v(xdut.p2)={vdd} v(xdut.p2d)={vdd}
 
 .control
-shell grep -m1 -i -e "^\* integ1, extracted" -e "^\.subckt integ1 " cells.spice
+shell grep "^\* " cells.spice
 save v(xdut.v1p) v(xdut.v1n) v(xdut.p2)
 tran 1n $&cs_tend 0 1n
 let vd = v(xdut.v1p) - v(xdut.v1n)

@@ -1,3 +1,4 @@
+set draw_folder [file dirname [file normalize [info script]]]
 
 # grid helpers
 proc grid {value} { return [expr {round($value / 0.005) * 0.005}] }
@@ -531,4 +532,236 @@ proc widen {x0 x1} {
         lassign $item net y
         dict lappend spans "$net $y" $x0 $x1
     }
+}
+
+
+# nets of a row that leave upward (drains) or downward (gates, sources, bodies)
+proc row_nets {devices direction} {
+    set nets {}
+    foreach device $devices {
+        set ends [expr {$direction eq "up" ? [lrange $device 5 5] : [lrange $device 6 8]}]
+        foreach net $ends {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+# Channel items of a set of nets in the order of the list given; the two nets of a pair share one
+# item. Items of the nets listed as long alternate with the others, so that no two long tracks that
+# switch lie side by side.
+proc pair_items {nets order pairs {long {}}} {
+    set items {}
+    foreach net $nets {
+        if {$net ni [concat {*}$items]} { lappend items $net }
+    }
+    foreach pair $pairs {
+        lassign $pair left right
+        if {$left in $items && $right in $items} {
+            set items [lsearch -all -inline -not -exact $items $right]
+            lset items [lsearch -exact $items $left] $left/$right
+        }
+    }
+    set ranked {}
+    foreach item $items {
+        lappend ranked [list [lsearch -exact $order [lindex [split $item /] 0]] $item]
+    }
+    set first {}
+    set second {}
+    foreach entry [lsort -integer -index 0 $ranked] {
+        set item [lindex $entry 1]
+        if {[lindex [split $item /] 0] in $long} { lappend first $item } else { lappend second $item }
+    }
+    set ordered {}
+    while {[llength $first] || [llength $second]} {
+        if {[llength $second] > [llength $first]} {
+            set second [lassign $second item]
+            lappend ordered $item
+        }
+        if {[llength $first]} {
+            set first [lassign $first item]
+            lappend ordered $item
+        }
+        if {[llength $second]} {
+            set second [lassign $second item]
+            lappend ordered $item
+        }
+    }
+    return $ordered
+}
+
+# A row of single devices in slots that start at the same distance from the column in every row,
+# so the gaps between them line up into lanes for trunks of their own
+proc slot_row {y starts leftside rightside} {
+    global column slotted
+    foreach side {left right} devices [list $leftside $rightside] {
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set k 0
+        foreach device $devices {
+            lassign $device type name w l nf
+            set nets [lrange $device 5 end]
+            set x [expr {$sign * ($column + [lindex $starts $k])}]
+            if {$nf == 1 && $w < 0.8} {
+                narrow_mos $type $name $w $l $side $x $y {*}$nets
+            } else {
+                mos $type $name $w $l $nf $side $x $y {*}$nets
+            }
+            select cell $name
+            lassign [select bbox] x0 y0 x1 y1
+            select clear
+            set reach [expr {max(abs($x0), abs($x1))}]
+            if {$reach > $column + [lindex $starts [expr {$k + 1}]] - 1.6} { error "$name overfills slot $k" }
+            if {![dict exists $slotted $k] || [dict get $slotted $k] < $reach} { dict set slotted $k $reach }
+            incr k
+        }
+    }
+}
+
+# Local nets of the left side get trunks of their own in the lanes between slots, nearest the middle
+# of their pins, three to a lane; their partners take the mirrored places.
+proc lane_trunks {nets starts pairs} {
+    global column slotted pins trunk
+    set lanes {}
+    dict for {k reach} $slotted {
+        set inner [expr {$column + [lindex $starts [expr {$k + 1}]]}]
+        set centre [expr {($reach + $inner) / 2.0}]
+        lappend lanes [expr {$centre - 0.7}] $centre [expr {$centre + 0.7}]
+    }
+    foreach net $nets {
+        set xs {}
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $net} { lappend xs [expr {abs([lindex $pin 1])}] }
+        }
+        set xs [lsort -real $xs]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set best -1
+        foreach lane $lanes {
+            if {$best < 0 || abs($lane - $middle) < abs($best - $middle)} { set best $lane }
+        }
+        if {$best < 0} { error "no lane left for $net" }
+        set lanes [lsearch -all -inline -not -exact $lanes $best]
+        dict set trunk $net [expr {-$best}]
+        foreach pair $pairs {
+            if {[lindex $pair 0] eq $net} { dict set trunk [lindex $pair 1] $best }
+        }
+    }
+}
+
+# A long net may route part of its pins under a second name on a lane trunk of its own. The lane
+# trunk joins the track of the net that reaches nearest to it, so no track grows much.
+proc relay {alias net} {
+    global tracks trunk spans pins
+    set x [dict get $trunk $alias]
+    set reach [dict create]
+    foreach y [dict get $tracks $net] { dict set reach $y [list [dict get $trunk $net]] }
+    foreach pin $pins {
+        lassign $pin name xp yp direction
+        if {$name ne $net} continue
+        set best ""
+        foreach y [dict get $tracks $net] {
+            if {$direction eq "up" && $y > $yp && ($best eq "" || $y < $best)} { set best $y }
+            if {$direction eq "down" && $y < $yp && ($best eq "" || $y > $best)} { set best $y }
+        }
+        dict lappend reach $best $xp
+    }
+    set chosen ""
+    dict for {y xs} $reach {
+        set grow [expr {max(0.0, [tcl::mathfunc::min {*}$xs] - $x, $x - [tcl::mathfunc::max {*}$xs])}]
+        if {$chosen eq "" || $grow < $least - 0.01 || ($grow < $least + 0.01 && $y < $chosen)} {
+            set chosen $y
+            set least $grow
+        }
+    }
+    dict lappend spans "$net $chosen" $x
+    extend $alias $chosen
+    rect via3 [expr {$x - 0.1}] [expr {$chosen - 0.15}] [expr {$x + 0.1}] [expr {$chosen + 0.15}]
+}
+
+# The contacts of a finger under 0.45 um wide have less Metal1 than the minimum area (M1.d), so
+# each pad is lengthened upward, away from the gate contact.
+proc narrow_pads {devices} {
+    foreach device $devices {
+        lassign $device type name w l
+        if {$w >= 0.45} continue
+        select cell $name
+        box values {*}[select bbox]
+        select clear
+        select area [expr {$type eq "sg13_hv_nmos" ? "hvnmos" : "hvpmos"}]
+        lassign [select bbox] gx0 gy0 gx1 gy1
+        select clear
+        set xc [expr {($gx0 + $gx1) / 2.0}]
+        set yc [expr {($gy0 + $gy1) / 2.0}]
+        set half [expr {($l + 0.38) / 2.0}]
+        foreach x [list [expr {$xc - $half}] [expr {$xc + $half}]] {
+            rect metal1 [expr {$x - 0.15}] [expr {$yc - 0.1}] [expr {$x + 0.15}] [expr {$yc + 0.22}]
+        }
+    }
+}
+
+# An upright poly resistor with its lower left corner at x y, heads up to Metal3 for risers to a
+# track above (top) and below (bottom). Magic writes no EXTBlock for it, so the box is kept for
+# write_gds.
+proc resistor {name w l x y top bottom} {
+    global pins blocks
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0 doports 0
+    select cell $name
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set low [expr {$y0 + 0.19}]
+    set high [expr {$y1 - 0.19}]
+    via_stack $xc $low
+    via_stack $xc $high
+    lappend pins [list $top $xc $high up] [list $bottom $xc $low down]
+    lappend blocks [list [expr {$x0 - 0.18}] [expr {$y0 - 0.18}] [expr {$x1 + 0.18}] [expr {$y1 + 0.18}]]
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# A MIM capacitor with its lower left corner at x y. The top plate leaves by TopMetal1 on the given
+# side and the bottom plate by a Metal5 tab on the other; both end on Metal4 pads for risers.
+proc mim {name size x y side top bottom direction} {
+    global pins
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    magic::gencell sg13g2::cap_cmim $name w $size l $size doports 0
+    select cell $name
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    set yc [expr {($y0 + $y1) / 2.0}]
+    set xc [expr {($x0 + $x1) / 2.0}]
+    set sign [expr {$side eq "left" ? -1 : 1}]
+    set edge [expr {$side eq "left" ? $x0 : $x1}]
+    set other [expr {$side eq "left" ? $x1 : $x0}]
+
+    # top plate out through TopVia1
+    set xv [expr {$edge + $sign * 1.7}]
+    rect metal6 [expr {min($xc, $xv + $sign)}] [expr {$yc - 1.0}] [expr {max($xc, $xv + $sign)}] [expr {$yc + 1.0}]
+    square via5 $xv $yc 0.4
+    square metal5 $xv $yc 0.45
+    square via4 $xv $yc 0.2
+    square metal4 $xv $yc 0.25
+
+    # bottom plate by a tab
+    set xt [expr {$other - $sign * 1.5}]
+    set inner [expr {$other + $sign * 1.0}]
+    set outer [expr {$xt - $sign * 0.5}]
+    rect metal5 [expr {min($inner, $outer)}] [expr {$yc - 0.5}] [expr {max($inner, $outer)}] [expr {$yc + 0.5}]
+    square via4 $xt $yc 0.2
+    square metal4 $xt $yc 0.25
+    lappend pins [list $top $xv $yc $direction] [list $bottom $xt $yc $direction]
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# GDS of the top cell, with EXTBlock over every resistor added by KLayout. Magic leaves that layer
+# out, so its own file is kept apart and only KLayout writes the cell's GDS.
+proc write_gds {name} {
+    global blocks draw_folder
+    if {![info exists blocks]} { set blocks {} }
+    file delete $name.gds
+    select top cell
+    expand
+    gds write ${name}_magic.gds
+    set boxes [join [lmap block $blocks { join $block " " }] ";"]
+    exec klayout -b -r [file join $draw_folder .. scripts extblock.py] \
+        -rd gds_in=${name}_magic.gds -rd gds_out=$name.gds -rd boxes=$boxes
 }

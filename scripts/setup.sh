@@ -27,7 +27,7 @@ python3 -c 'import numpy, matplotlib' 2>/dev/null || python_packages
 python3 -c 'import numpy, matplotlib'
 
 # the EDA tools and the PDK come with the machine image and have no package
-for tool in ngspice xschem magic signoff iverilog verilator yosys openroad; do
+for tool in ngspice xschem magic klayout signoff iverilog verilator yosys openroad; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no IHP SG13G2 PDK under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }

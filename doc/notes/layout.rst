@@ -1335,3 +1335,182 @@ p/n coupling of the first cut
    innermost trunks of the column had tail on one side and vbcn on the other. The amplifier channels now
    give every output track a supply track on both sides, and the middle of the column ends in a cascode
    bias line on each side. foldn still has 2.4 fF more to tail than foldp.
+
+
+Layout of the clock generator
+=============================
+
+clkgen is drawn by layout/clkgen.tcl (``make build/layout/clkgen.gds``) with the shared procedures of
+layout/draw.tcl. The cell is 206.4 um wide and 114.6 um tall (23,643 um2). Its 80 transistors come
+from the kit's generator, each with its own guard ring, and so do the four rppd resistors (0.5 by
+76 um, ``bar 0``, no guard ring) and the four cap_cmim capacitors.
+
+Floorplan
+---------
+
+Phase 1 and the clock input stage lie left of the trunk column, and phase 2 and the rst_n stage at the
+mirrored places on the right. Two pairs of device rows are stacked from the bottom edge, each an NMOS
+row under a PMOS row:
+
+.. list-table:: Device rows, left side from the column outward (the right side holds the phase 2 and reset devices in the same places)
+   :header-rows: 1
+
+   * - rows
+     - slots 0 to 9
+   * - lower pair
+     - csb inverter, ck buffer, the two halves of the non-overlap NOR, x1a inverter, p1 driver, x1b
+       inverter, p1b driver, d1r inverter, f1 inverter
+   * - upper pair
+     - clk Schmitt stage (three slots), cs inverter, p1db and p1d drivers, d1d, d1c and d1b inverters,
+       e1r inverter
+
+Every device sits in a slot that starts at the same distance from the column in every row (5.6 um
+pitch, 7.2 um for the slot of the 2 um gates), so the gaps between slots line up into lanes from the
+bottom row to the top one. Only the pins and the nets that cross sides (avss, avdd, cs, f1, f2, rstb)
+have Metal4 trunks in the column, at a pitch of 1.6 um. Every other net has a trunk of its own in the
+lane nearest the middle of its pins, three trunks to a lane. Each channel between two rows holds the
+tracks of the drains below it under those of the gates, sources and bodies above it, so the risers of
+the two rows never meet, and the tracks that run to the column alternate with short ones. The phases,
+f1, f2 and cs reach their devices in a second row or on the far side through a lane trunk of their
+own, which joins the net once (names ending in + in the script). With the lanes alone the cell drew
+26.0 uA at ff_cold. The column pitch, the alternating tracks and these lane trunks brought it to
+24.3 uA.
+
+The resistors stand upright in a column outside the rows on each side, 2 um apart. R1 takes d1r in
+at its lower end and gives d1a at the top, where C1 (9.3 um) sits outside it. R2 takes e1r in at the
+top and gives e1 at its lower end, beside C2 (11.5 um). A top plate leaves by TopMetal1 and TopVia1 on
+the outer side and a bottom plate by a Metal5 tab on the inner side, each down to a Metal4 pad.
+
+Magic writes rppd without EXTBlock (111/0). ``write_gds`` keeps Magic's file apart
+(clkgen_magic.gds) and has KLayout write clkgen.gds with an EXTBlock box 0.18 um around each resistor,
+so a failed KLayout step leaves no GDS behind. A copy of the cell without those boxes passes DRC and
+fails LVS (no rppd in the layout against 4 in the schematic).
+
+The cell switches every cycle, so it sits in a double ring as comp does: a substrate tap ring 2.5 um
+outside the devices and wiring, tied to avss, and an n-well ring 6 um outside, tied to avdd. Each ring
+joins its own supply trunk at the bottom edge next to the pin.
+
+Pins
+----
+
+The ports follow the subcircuit line of the schematic: clk, rst_n, p1, p1b, p1d, p1db, p2, p2b, p2d,
+p2db, rst, rstb, ck, avdd, avss. Each is labelled on the end of its Metal4 trunk in the top cell.
+
+.. list-table:: Pins of clkgen, x of the trunk centre (um, cell centre at 0)
+   :header-rows: 1
+
+   * - edge
+     - pins from left to right
+     - neighbour
+   * - bottom
+     - ck -12.0, p1db -10.4, p1d -8.8, p1b -7.2, p1 -5.6, avss -4.0, rstb 2.4, avdd 4.0, p2 5.6,
+       p2b 7.2, p2d 8.8, p2db 10.4, rst 12.0
+     - the channel toward the integrators
+   * - top
+     - clk -13.6, rst_n 13.6
+     - the far edge of the switching strip
+
+p1 and p1b, p1d and p1db, p2 and p2b, and p2d and p2db are neighbours at 1.6 um, and the two phases
+are mirrored about avss, rstb and avdd.
+
+.. list-table:: p/n wiring capacitance of the phase pairs in clkgen, extracted (fF)
+   :header-rows: 1
+
+   * - net pair
+     - total
+     - to avss
+     - to avdd
+     - between them
+     - largest other
+   * - p1 / p1b
+     - 11.29 / 12.09
+     - 4.10 / 3.44
+     - 2.16 / 2.57
+     - 2.14
+     - 0.92 to n1 / 1.13 to p1d
+   * - p2 / p2b
+     - 12.05 / 12.43
+     - 2.93 / 3.42
+     - 3.22 / 2.64
+     - 2.11
+     - 1.46 to f2 / 1.13 to p2d
+   * - p1d / p1db
+     - 27.29 / 13.19
+     - 13.53 / 4.53
+     - 2.78 / 2.38
+     - 2.62
+     - 5.30 to d1c / 1.95 to ck
+   * - p2d / p2db
+     - 27.19 / 12.56
+     - 13.30 / 4.55
+     - 2.90 / 1.71
+     - 2.69
+     - 5.24 to d2c / 1.95 to rst
+
+p1d and p2d also drive the e1r and e2r inverters of the upper rows, as in the schematic, so they
+carry twice the wiring of their complements.
+
+Results
+-------
+
+The figures come from a scratch configuration that lists clkgen with its layout and every other
+cell of clkgen_timing (sc1 from build/layout/integ1.gds, sc2 from build/layout/integ2.gds, dacsel,
+outbuf) with its layout too, so the bench runs on extracted netlists alone (capacitance only), on the
+uncommitted tree over commit 92e8a12. The rows are those of signoff/modulator.toml.
+
+.. list-table:: clkgen, drawn and extracted
+   :header-rows: 1
+
+   * - check or figure
+     - result
+     - run
+   * - DRC, the kit's KLayout deck
+     - no violation
+     - ``signoff run CONFIG --only drc,lvs,pex``
+   * - LVS
+     - 88 devices and 15 ports match
+     - same
+   * - extraction, capacitance only
+     - 593.4 fF of wiring, 23,643 um2
+     - same
+   * - clkgen_gap (at least 5 ns)
+     - 9.40 ns at tt, 7.01 ns at ff_cold, 12.99 ns at ss_hot
+     - ``signoff sim CONFIG clkgen_timing --corner C``
+   * - clkgen_p1d_lag, clkgen_p2d_lag (at least 3 ns)
+     - 6.32, 6.24 ns at tt; 4.73, 4.64 ns at ff_cold; 8.75, 8.67 ns at ss_hot
+     - same
+   * - clkgen_current (at most 25 uA)
+     - 21.27 uA at tt, 24.33 uA at ff_cold, 18.84 uA at ss_hot
+     - same
+
+Only tt, ff_cold and ss_hot were run. At ff_cold the whole bench on schematics gives 18.33 uA and a gap
+of 5.47 ns; with clkgen as a schematic and the drawn loads it gives 20.46 uA, so the wiring of the
+loads costs 2.1 uA and that of clkgen 3.9 uA. The wiring of clkgen also slows its inner nodes, which
+widens the gap and the lags. The current leaves 0.67 uA (2.7%) of margin at ff_cold.
+
+Design failures
+---------------
+
+Narrow fingers
+   The fingers of 0.3 um had 0.063 um2 of Metal1 on each contact (M1.d, 40 places). ``narrow_pads``
+   lengthens each pad upward, away from the gate contact, to 0.096 um2.
+
+Supply current of the first floorplan
+   The first clean cell had one NMOS and one PMOS row on each side and every net on a trunk in the
+   column, with a track in each channel out to its devices. It carried 1076 fF of wiring and drew
+   28.4 uA at tt, against 17.96 uA with clkgen as a schematic and the same drawn loads. Local nets now have lane trunks next to their
+   devices, and each inverter sits next to the nodes it drives. That cell drew 22.6 uA at tt and
+   25.8 uA at ff_cold, still over the row. A column pitch of 1.6 um instead of 0.8 um, tracks of the
+   long nets kept apart by short ones, and the lane trunks of the + names brought the wiring to
+   593 fF and ff_cold to 24.3 uA.
+
+Lanes too few
+   With ten slots a side the left side had 21 lane nets for 20 places. ``lane_trunks`` put the last
+   one (f2g+) at x = 1 um in the column and its partner at -1 um. Their tracks share a height, so they
+   overlapped and joined f1 to f2, and LVS found 47 nets against 48.
+   A lane now takes three trunks, and a net with no lane left stops the script.
+
+Channel pitch
+   Tracks at 1.2 um instead of 0.8 um made the rows taller than the resistors allow. The bottom-plate
+   tab of C1, at the height of the upper resistor heads, ended more than 20 um below its avss track
+   ("no track of avss up near -79.3 86.81"). The channels keep 0.8 um.
