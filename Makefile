@@ -52,7 +52,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # Magic extracts every finger as a device of its own, which doubles the time of a whole-modulator
 # run, so the simulated netlists have each set of parallel fingers merged back into one device
-MERGED := integ1 ota1 sc1 integ2 ota2 sc2
+SMALL_CELLS := bias clkgen comp dacsel outbuf
+MERGED := integ1 ota1 sc1 integ2 ota2 sc2 $(SMALL_CELLS)
 EXTRACTED := $(MERGED:%=build/extracted/%_merged.spice)
 extracted: $(EXTRACTED)
 
@@ -62,10 +63,14 @@ build/extracted/integ1.spice build/extracted/ota1.spice build/extracted/sc1.spic
 build/extracted/integ2.spice build/extracted/ota2.spice build/extracted/sc2.spice &: build/layout/integ2.gds $(LVS_NETLISTS)
 	signoff extract signoff/modulator.toml integ2 ota2 sc2 -D integ2_netlist= -D ota2_netlist= -D sc2_netlist=
 
+build/extracted/%.spice: build/layout/%.gds $(LVS_NETLISTS)
+	signoff extract signoff/modulator.toml $* -D $*_netlist=
+
+.SECONDARY: $(SMALL_CELLS:%=build/extracted/%.spice)
+
 build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py
 	python3 scripts/merge_fingers.py $< $@
 
-SMALL_CELLS := bias clkgen comp dacsel outbuf
 png: doc/integ1_layout.png doc/integ2_layout.png doc/cells_layout.png
 
 doc/integ%_layout.png: build/layout/integ%.gds scripts/layout_png.py
