@@ -2,9 +2,9 @@
 
 .include solver.inc
 
-* the log names the integ1 that was read, extracted or schematic
+* the log names every cell that was read, and which of them were extracted
 .control
-shell grep -m1 -i -e "^\* integ1, extracted" -e "^\.subckt integ1 " cells.spice
+shell grep "^\* " cells.spice
 .endc
 
 * supplies, flat unless s0 < 1 (power-up from s0 times their level)

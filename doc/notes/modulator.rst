@@ -15,6 +15,181 @@ The decks of the whole circuit run with KLU, 1 fF from every node to ground (``c
 step of at most 1 ns, at the configuration's reltol 1e-4. A 288-cycle run of modulator_dc takes about
 5.6 s a clock cycle at tt on one thread, 27 minutes in all.
 
+Speed of the whole-modulator runs
+---------------------------------
+
+Nearly all of a whole-modulator transient is spent evaluating the transistor models (84% of the
+analysis time of a 16-cycle run), so the cost of a setting is its count of Newton iterations. ngspice
+prints the count with ``rusage``, and unlike the wall time it does not depend on the load of the
+machine. At today's settings a clock cycle at tt takes about 1110 accepted and 290 rejected time points
+and about 4450 iterations. About 440 of the points sit at the 1 ns step limit in the quiet part of the cycle,
+and the rest fall in the 30 ns after each clock edge, while clkgen switches its phases in turn. The quiet
+part holds about a sixth of the iterations, so a longer maximum step alone can't give much.
+
+No setting of the simulator alone was found that makes these runs 1.5 times faster and still finishes
+them, and today's settings are kept. Every candidate that was run at full length stopped with
+"Timestep too small" before the end, and so did every candidate near 1.5 times, at the latest in cycle
+163.
+
+The reference runs were made with ``signoff sim signoff/modulator.toml modulator_dc --at vin=0.7`` on
+the working tree of commit 63ddada, with the schematic leaves and the extracted integ1. Each candidate
+run used the header and netlist that signoff wrote for the reference run at the same corner and the
+fixture of the same commit, with the candidate's options read after those of solver.inc, and ran
+ngspice directly on one thread. Four to seven simulations shared the 8 cores throughout, so the seconds
+a cycle are those of a loaded machine. A cycle is counted from the first clock edge, and the bits of a
+stopped run are compared with the reference over the bits it reached.
+
+.. list-table:: Full-length runs of modulator_dc at vin 0.7 V (schematic leaves, extracted integ1)
+   :header-rows: 1
+
+   * - Corner
+     - Settings
+     - Seconds a cycle
+     - bit_mean
+     - err_pct_fs
+     - Bits that differ
+   * - tt
+     - today's
+     - 7.08
+     - 0.700097
+     - 0.0097
+     - reference
+   * - ss_cold
+     - today's
+     - 7.16
+     - 0.699734
+     - 0.0266
+     - reference
+   * - tt
+     - chgtol 1e-13
+     - stopped in cycle 70
+     -
+     -
+     - 13 of the first 67
+   * - ss_cold
+     - chgtol 1e-13
+     - stopped in cycle 163
+     -
+     -
+     - none of the first 161
+   * - ss_cold
+     - trap
+     - stopped in cycle 212
+     -
+     -
+     - none of the first 209
+   * - ss_cold
+     - trap, chgtol 1e-13
+     - stopped in cycle 61
+     -
+     -
+     - 13 of the first 58
+   * - tt
+     - trap, chgtol 5e-14
+     - stopped in cycle 15
+     -
+     -
+     - 4 of the first 13
+   * - ss_cold
+     - trap, chgtol 5e-14
+     - stopped in cycle 76
+     -
+     -
+     - none of the first 73
+
+The candidates were first compared on 16 cycles at tt and vin 0.7 V, against 83521 iterations at
+today's settings (85317 at ss_cold).
+
+.. list-table:: Candidates on 16 cycles at tt, vin 0.7 V (changes from today's settings)
+   :header-rows: 1
+
+   * - Change
+     - Iterations
+     - Speed-up
+     - Outcome
+   * - maximum step 2 ns
+     - 76414
+     - 1.09
+     - dropped, small gain and a stop at ss_cold seen before
+   * - maximum step 5 ns
+     - 73184
+     - 1.14
+     - dropped, the truncation error keeps quiet steps near 2 ns anyway
+   * - itl4 25 or 100
+     - 83521
+     - 1.00
+     - no effect, the same run
+   * - maxord 3 or 4
+     - 83521
+     - 1.00
+     - no effect, the gear order never rises above 2
+   * - vntol 1e-5
+     - 82416
+     - 1.01
+     - dropped
+   * - pivrel 1e-5 or 1e-2
+     - 83521, 83640
+     - 1.00
+     - dropped (pivrel 0.1 made Newton far slower)
+   * - reltol 1e-3 with trtol 0.7 or 1
+     - 79827, 73565
+     - 1.05, 1.14
+     - dropped, the iterations a point hardly fall
+   * - trtol 20
+     - 67570
+     - 1.24
+     - dropped, loosens the same step control that stops runs
+   * - chgtol 3e-14
+     - 68558
+     - 1.22
+     - dropped, below the aim
+   * - method trap
+     - 69754
+     - 1.20
+     - rejected, full run stopped at ss_cold
+   * - chgtol 1e-13
+     - 57071
+     - 1.46
+     - rejected, full runs stopped at tt and ss_cold (1.49 at ss_cold)
+   * - trap, chgtol 3e-14
+     - 59802
+     - 1.40
+     - dropped, trap with chgtol 5e-14 stopped at both corners
+   * - trap, chgtol 1e-13
+     - 51971
+     - 1.61
+     - rejected, full run stopped at ss_cold
+   * - reltol 1e-5, trtol 70, chgtol 1e-13, maximum step 5 ns
+     - 49706
+     - 1.68
+     - rejected, stopped at ss_cold within 16 cycles, as it did with a maximum step of 1 or 2 ns
+   * - chgtol 1e-12
+     -
+     -
+     - rejected, stopped in cycle 17
+   * - chgtol 1e-13 with a maximum step of 2 or 5 ns
+     -
+     -
+     - rejected, stopped within 10 cycles at tt and ss_cold
+   * - the sparse solver
+     -
+     -
+     - rejected, the operating point fails
+
+Every stopped run stopped 11 to 16 ns after a clock edge, except one that stopped 1 ns after the
+falling edge. That is where the RC-delayed node e1 (or e2) of clkgen crosses the threshold of the
+inverter that drives the non-overlap NOR. In the stop that was recorded in full (chgtol 1e-13 with a
+5 ns maximum step, tt, 4.26 us) the step had doubled up to 2 ns while e1 ramped, and the last accepted
+point had f1 halfway, at 2.45 V. Every retry from that point used 101 Newton iterations without
+converging, through 13 cuts of the step down to 6e-21 s. With ideal resistors in place of the four rppd
+delay resistors (a diagnosis only) the run still stopped at such a crossing, 12 ns after an edge. ngspice 45 allowed each transient point
+100 iterations whatever itl4 said, which is why itl4 made no difference.
+
+Settings that change the step also change the first decision at tt (1111... instead of 0011...),
+because the loop starts from cleared integrators and the first decision is made on almost no input.
+Those bitstreams then differ from the first bit, while runs whose first decision held kept every bit
+up to their stop.
+
 Design failures
 ---------------
 
@@ -43,6 +218,13 @@ Runs that stop at a clock edge
    step at reltol 1e-4 stopped once in 16 cycles at ss_cold. The 1 fF floor (``cshunt``) was added during
    this search. Its own effect is not shown (a 48-cycle power run at reltol 1e-4 also passed without it),
    and it is kept as a floor of wire capacitance that every node has anyway.
+
+Speed settings that stop the run
+   Looser step control (a larger chgtol, trapezoidal integration, a longer maximum step, or these
+   together) cut the iterations of a whole-modulator run by up to 1.7 times. Every such setting that was
+   run at full length, and every one near 1.5 times, stopped with "Timestep too small" where e1 or e2 of
+   clkgen crosses its inverter's threshold. A tighter Newton tolerance did not carry them through. No fix was found in the simulator settings, so today's
+   settings are kept.
 
 Saved vectors of the command benches
    The first cut of the run wrapper saved the names of the output files instead of the node expressions,
