@@ -158,12 +158,13 @@ RUN ?= build
 RUN_NAME ?= $(error RUN_NAME names the run, for example RUN_NAME="the clean-clone CI run of commit 1234567")
 WORST ?= ss_hot
 CORNERS := tt ss_hot ss_cold ff_cold
+CONFIGS := modulator integ1 integ2 comp
+VALUES = $(CONFIGS:%=$(RUN)/signoff/%/spec/values.csv)
 figures:
-	python3 scripts/figures_table.py --run "$(RUN_NAME)" --values $(RUN)/signoff/modulator/spec/values.csv \
-	  $(RUN)/signoff/integ1/spec/values.csv --rows signoff/modulator.limits.toml signoff/integ1.limits.toml \
-	  signoff/modulator.toml --rst doc/figures.rst
-	python3 scripts/figures_table.py --run "$(RUN_NAME)" --values $(RUN)/signoff/modulator/spec/values.csv \
-	  $(RUN)/signoff/integ1/spec/values.csv --rows signoff/modulator.limits.toml --readme README.md
+	python3 scripts/figures_table.py --run "$(RUN_NAME)" --values $(VALUES) \
+	  --rows $(CONFIGS:%=signoff/%.limits.toml) $(CONFIGS:%=signoff/%.toml) --rst doc/figures.rst
+	python3 scripts/figures_table.py --run "$(RUN_NAME)" --values $(VALUES) \
+	  --rows $(CONFIGS:%=signoff/%.limits.toml) --readme README.md
 	cd scripts && python3 params_table.py --run "$(RUN_NAME)" --out ../doc/model_params.rst \
 	  $(foreach corner,$(CORNERS),$(corner)=$(abspath $(RUN))/signoff/modulator/spec/model_sndr/$(corner)/model.params)
 	cd scripts && python3 plot_dc_error.py $(abspath $(RUN))/signoff/modulator/spec/values.csv ../doc/dc_error.png \

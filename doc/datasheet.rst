@@ -113,7 +113,9 @@ Timing of bs and clkd
 ---------------------
 
 The comparator decides on the rising edge of clk, while both integrators hold their outputs. bs
-settles within 40 ns of that edge and holds its value for the whole cycle. The decimator registers bs
+settles within 40 ns of that edge and holds its value for the whole cycle. On the drawn comp and
+outbuf, bs crosses dvdd/2 at most 12.1 ns after the edge (row bs_delay of signoff/comp.toml, worst
+at ss_hot over the four corners with ±5 mV on v2, clean-clone CI run of commit a579b27). The decimator registers bs
 on the falling edge of clkd, half a cycle after bs changes. While rst_n is low, bs is 0, and it stays
 0 until the first decision after rst_n rises, so the decimator never sees an unknown value.
 
@@ -125,9 +127,10 @@ Figures
 The table is generated from the values of one sign-off run. Each figure is the worst over the four
 corners (tt at 3.3 V and 27 C, ss at 3.0 V and 105 C, ss at 3.0 V and -40 C, ff at 3.6 V and -40 C),
 over the DC inputs, ibias values and switch voltages that a row takes, and over its mismatch samples.
-The source column says what was simulated. Benches that hold integrator 1 simulate its extracted
-netlist (Magic's extraction with parallel fingers merged) and the other blocks as schematics. Model
-rows take their parameters from block simulations at the same corner on the same netlists. Figures
+The source column says what was simulated. Every bench simulates the extracted netlists of the drawn
+cells (Magic's extraction with parallel fingers merged and shorted dummies dropped), with estimated
+wire loads between the blocks, which are not drawn yet. Model rows take their parameters from block
+simulations at the same corner on the same netlists. Figures
 that come from .noise (the OTA1 noise rows) are estimates for a clocked circuit.
 
 .. include:: figures.rst
@@ -137,8 +140,10 @@ Usable input range
 
 The usable input range is measured on the model, because records this long cannot run on
 transistors. The model takes its parameters from the block runs of model_sndr at tt and at ss_hot,
-the corner of the least SNDR, in the clean-clone CI run of commit 6dce352
-(``make corner-records RUN=... WORST=ss_hot``). The transistor runs hold the three locked DC inputs
+then the corner of the least SNDR, in the clean-clone CI run of commit 6dce352
+(``make corner-records RUN=... WORST=ss_hot``), with the model as it was before it slewed from the
+integrators' wrong-way jump and read the gain edge at ±1.6 V. These records were not run again on the
+present model and the extracted leaves. The transistor runs hold the three locked DC inputs
 from -0.6 to 0.7 V, where model and transistors agree within the model_agree row of the figures.
 
 For a sine at 1 kHz the SNDR is 78 dB or more from -6 dBFS up to -2 dBFS at both corners and peaks
@@ -186,8 +191,8 @@ ss_hot) are not reached. After 4096 cycles of +1.2 V, -1.2 V or a 1.5 V sine, th
 .. figure:: dc_error.png
    :width: 100%
 
-   Error of the sinc2-weighted mean of 256 bits on transistors (extracted integrator 1, the other
-   blocks schematic) at the three locked inputs, every corner, from the clean-clone CI run of commit 6dce352.
+   Error of the sinc2-weighted mean of 256 bits on transistors (every leaf extracted) at the three
+   locked inputs, every corner, from the clean-clone CI run of commit a579b27.
 
 Model
 -----
@@ -200,7 +205,7 @@ parameter is taken at the corner from block simulations on the same netlists as 
 step of each integrator for Cs/Ci, its time constant, slew rate and settling window, the
 comparator's offset, and OTA1's noise from .noise. modulator_dc compares the model with the
 transistors on the sinc2-weighted mean at each corner and input (model_agree). The parameters of
-the clean-clone CI run of commit 6dce352 are:
+the clean-clone CI run of commit a579b27 are:
 
 .. include:: model_params.rst
 
@@ -211,12 +216,71 @@ directly to the input, so it is the main part of the untrimmed DC offset of the 
 Layout
 ------
 
-Integrator 1 (ota1 with its CMFB, the sc1 switches and the 1 pF unit capacitors of Cs and Ci in a
-common-centroid array with dummies) is drawn by layout/integ1.tcl in Magic. In the clean-clone CI run of commit 6dce352 the cell
-had no DRC violation, LVS matched 75 devices and 29 ports, extraction found 2294 fF of wiring
-capacitance, and the cell covers 110,413 µm².
+Every leaf is drawn in Magic by a script of its own under layout/, from the kit's device generators
+and a few shared drawing procedures (layout/draw.tcl). Integrator 1 is one cell, integ1, that holds
+ota1 with its common-mode feedback, the sc1 switches and the 1 pF unit capacitors. Cs and Ci of each
+side share one centroid, every active unit has a unit or a dummy on all four sides, and the routing
+channels of ota1 are mirrored about its common-mode net with the clocks outside them. Integrator 2
+(integ2, with ota2 and sc2) is drawn the same way with 0.5 pF units. bias, clkgen, comp, dacsel and
+outbuf are drawn as they are, and clkgen, comp and dacsel, which switch every cycle, sit in a double
+ring. The layout notes (doc/notes/layout.rst) give each cell's floorplan, centroid and coupling
+tables. The top cell that places and joins the leaves is not drawn yet.
+
+.. list-table:: Drawn cells in the clean-clone CI run of commit a579b27 (signoff/integ1.toml, integ2.toml and comp.toml)
+   :header-rows: 1
+
+   * - Cell
+     - Area (µm²)
+     - Wiring capacitance (fF)
+     - LVS
+     - DRC
+   * - integ1
+     - 99,529
+     - 1935
+     - 75 devices and 29 ports match
+     - no violation
+   * - integ2
+     - 54,174
+     - 1133
+     - 63 devices and 29 ports match
+     - no violation
+   * - clkgen
+     - 23,643
+     - 593
+     - 88 devices and 15 ports match
+     - no violation
+   * - comp
+     - 9,841
+     - 391
+     - 29 devices and 9 ports match
+     - no violation
+   * - bias
+     - 3,931
+     - 172
+     - 11 devices and 7 ports match
+     - no violation
+   * - dacsel
+     - 3,763
+     - 143
+     - 18 devices and 8 ports match
+     - no violation
+   * - outbuf
+     - 792
+     - 42
+     - 8 devices and 6 ports match
+     - no violation
 
 .. figure:: integ1_layout.png
    :width: 100%
 
    Layout of integ1, drawn by layout/integ1.tcl (scripts/layout_png.py).
+
+.. figure:: integ2_layout.png
+   :width: 100%
+
+   Layout of integ2, drawn by layout/integ2.tcl (scripts/layout_png.py).
+
+.. figure:: cells_layout.png
+   :width: 100%
+
+   bias, clkgen, comp, dacsel and outbuf side by side, each drawn by its own script (scripts/layout_png.py).

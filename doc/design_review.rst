@@ -165,12 +165,12 @@ The plan was reviewed before design work by reading and hand calculation, with s
    * - V3
      - The capacitor array of integ1 was not common-centroid across its width, a 46 um wire channel split it, six active units had no neighbour on their inner side, and top-plate lines crossed other units' plates.
      - moderate
-     - See the layout notes of integrator 1 for what is drawn now; integ2 is drawn to the same rules from the start.
+     - integ1 is redrawn: each side's Cs sits in one column between its two Ci columns, so both share the centroid read back from the GDS (x = -49.5 and +49.5 um, y = 79.5 um), 22 dummies surround the 18 units, and each unit's lines run in the gap on its outer side, so no line crosses another plate and no trunk enters the array (sump to summ 1.56 fF, was 12.25). integ2 follows the same rules.
      - DRC, LVS and extraction of integ1 and integ2; the centroid and neighbour tables in the layout notes
    * - V4
      - In ota1's channels cmc coupled 12.1 fF to outn but 1.6 fF to outp, clocks ran beside cmc and the bias lines, and no ring enclosed the amplifier.
      - moderate
-     - See the layout notes of integrator 1; integ2 has mirror-symmetric channels about cmc, clocks outermost behind the supplies, and one ring around ota2.
+     - ota1's channels are mirrored about cmc, the clocks run outermost behind the supplies with the common-mode switches in a row of their own, and one substrate ring encloses ota1 (cmc to outp and outn 1.70 and 1.89 fF, cmc to p2 1.37 fF, vbn to p2 0.07 fF). integ2 is drawn the same way.
      - the p/n coupling tables in the layout notes; ota1_loop_cm and ota2_loop_cm at plus and minus 0.8 V
    * - V5
      - decim_tb passed a decimation phase off by one, because its reference is aligned on the strobe itself.
