@@ -173,13 +173,9 @@ foreach {alias net} {p1+ p1 p1b+ p1b p1d+ p1d p1db+ p1db f1+ f1 f2g+ f2 p2+ p2 p
 wire
 
 # double ring: substrate taps inside, n-well taps outside
-lassign [cell_outline] x0 y0 x1 y1
-set inner 2.5
-set outer 6.0
-tap_ring ptap [expr {$x0 - $inner}] [expr {$y0 - $inner}] [expr {$x1 + $inner}] [expr {$y1 + $inner}]
-tap_ring ntap [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
-set bottom [expr {$y0 - $outer - 1.0}]
-set top [expr {$y1 + $outer + 1.0}]
+lassign [double_ring] x0 y0 x1 y1
+set bottom [expr {$y0 - $ring_outer - 1.0}]
+set top [expr {$y1 + $ring_outer + 1.0}]
 
 # phases, reset and supplies leave at the bottom edge toward the integrators, clk and rst_n at the top
 set below {p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ck avdd avss}
@@ -188,8 +184,6 @@ foreach net {clk rst_n} {
     set x [dict get $trunk $net]
     rect metal4 [expr {$x - 0.15}] [lindex [dict get $reach $net] 1] [expr {$x + 0.15}] $top
 }
-via_stack [dict get $trunk avss] [expr {$y0 - $inner}]
-via_stack [dict get $trunk avdd] [expr {$y0 - $outer}]
 
 set number 0
 foreach net {clk rst_n} {

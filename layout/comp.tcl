@@ -105,14 +105,10 @@ widen [expr {-$edge}] $edge
 wire
 
 # double ring: substrate taps inside, n-well taps outside
-lassign [cell_outline] x0 y0 x1 y1
-set inner 2.5
-set outer 6.0
-tap_ring ptap [expr {$x0 - $inner}] [expr {$y0 - $inner}] [expr {$x1 + $inner}] [expr {$y1 + $inner}]
-tap_ring ntap [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
-set left [expr {$x0 - $outer - 1.0}]
-set right [expr {$x1 + $outer + 1.0}]
-set bottom [expr {$y0 - $outer - 1.0}]
+lassign [double_ring] x0 y0 x1 y1
+set left [expr {$x0 - $ring_outer - 1.0}]
+set right [expr {$x1 + $ring_outer + 1.0}]
+set bottom [expr {$y0 - $ring_outer - 1.0}]
 
 # inputs, phases and supplies leave at the bottom edge, where the channel runs
 set below {inp inn p1 rst avdd avss}
@@ -121,8 +117,6 @@ trunks $bottom $below
 # p1b drives nothing, as in the schematic
 set xp1b [dict get $trunk p1b]
 rect metal4 [expr {$xp1b - 0.15}] $bottom [expr {$xp1b + 0.15}] [expr {$bottom + 2.0}]
-via_stack [dict get $trunk avss] [expr {$y0 - $inner}]
-via_stack [dict get $trunk avdd] [expr {$y0 - $outer}]
 
 # y leaves on both sides, to dacsel and to outbuf, and yb beside it to outbuf
 set yy [lindex [dict get $tracks y] end]

@@ -41,19 +41,13 @@ set y [channel [expr {[top_of] + 1.0}] {selp_b/seln_b yb dacp/dacn dacpb/dacnb}]
 wire
 
 # double ring: substrate taps inside, n-well taps outside
-lassign [cell_outline] x0 y0 x1 y1
-set inner 2.5
-set outer 6.0
-tap_ring ptap [expr {$x0 - $inner}] [expr {$y0 - $inner}] [expr {$x1 + $inner}] [expr {$y1 + $inner}]
-tap_ring ntap [expr {$x0 - $outer}] [expr {$y0 - $outer}] [expr {$x1 + $outer}] [expr {$y1 + $outer}]
-set right [expr {$x1 + $outer + 1.0}]
-set bottom [expr {$y0 - $outer - 1.0}]
+lassign [double_ring] x0 y0 x1 y1
+set right [expr {$x1 + $ring_outer + 1.0}]
+set bottom [expr {$y0 - $ring_outer - 1.0}]
 
 # y enters from comp on the right; p2d, the supplies and the reference selection use the channel below
 set below {p2d dacp dacpb dacn dacnb avdd avss}
 trunks $bottom $below
-via_stack [dict get $trunk avss] [expr {$y0 - $inner}]
-via_stack [dict get $trunk avdd] [expr {$y0 - $outer}]
 set yy [lindex [dict get $tracks y] 0]
 rect metal3 [dict get $trunk y] [expr {$yy - 0.15}] $right [expr {$yy + 0.15}]
 

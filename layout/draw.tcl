@@ -55,14 +55,9 @@ proc extend {net y} {
     }
 }
 
-# one transistor from the kit's generator, with its guard ring, on the left or right of x
-proc mos {type name w l nf side x y up gate down bulk} {
-    global pins
-    box values 0 $y 0 $y
-    # With no top gate contact the generator puts the ring where PSD is cut back, so the ring is
-    # moved 0.7 um off the gates. Source and drain vias cover 80% to clear the Metal2 gate strap.
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 doports 0 \
-        viasrc 80 viadrn 80 set_y_to_guard 0.7
+# moves a generated transistor to the left or right of x and returns its outline, the inner edges
+# of its guard ring, the centre of its gate area and the span of its poly contact
+proc place_device {type name side x} {
     select cell $name
     box values {*}[selection]
     lassign [selection] x0 y0 x1 y1
@@ -89,6 +84,18 @@ proc mos {type name w l nf side x y up gate down bulk} {
     select clear
     set xc [expr {($gx0 + $gx1) / 2.0}]
     set yc [expr {($gy0 + $gy1) / 2.0}]
+    return [list $x0 $y0 $x1 $y1 $left $right $top $xc $yc $py0 $py1]
+}
+
+# one transistor from the kit's generator, with its guard ring, on the left or right of x
+proc mos {type name w l nf side x y up gate down bulk} {
+    global pins
+    box values 0 $y 0 $y
+    # With no top gate contact the generator puts the ring where PSD is cut back, so the ring is
+    # moved 0.7 um off the gates. Source and drain vias cover 80% to clear the Metal2 gate strap.
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 conn_gates 1 topc 0 botc 1 doports 0 \
+        viasrc 80 viadrn 80 set_y_to_guard 0.7
+    lassign [place_device $type $name $side $x] x0 y0 x1 y1 left right top xc yc py0 py1
     set yg [expr {($py0 + $py1) / 2.0}]
     set step [expr {$l + 0.38}]
 
@@ -409,6 +416,20 @@ proc tap_ring {kind x0 y0 x1 y1} {
     }
 }
 
+# double ring around all that is drawn so far: substrate taps inside on avss, n-well taps outside on
+# avdd, each joined to its own trunk at the bottom edge. Returns the outline that it encloses.
+set ring_inner 2.5
+set ring_outer 6.0
+proc double_ring {} {
+    global ring_inner ring_outer trunk
+    lassign [cell_outline] x0 y0 x1 y1
+    tap_ring ptap [expr {$x0 - $ring_inner}] [expr {$y0 - $ring_inner}] [expr {$x1 + $ring_inner}] [expr {$y1 + $ring_inner}]
+    tap_ring ntap [expr {$x0 - $ring_outer}] [expr {$y0 - $ring_outer}] [expr {$x1 + $ring_outer}] [expr {$y1 + $ring_outer}]
+    via_stack [dict get $trunk avss] [expr {$y0 - $ring_inner}]
+    via_stack [dict get $trunk avdd] [expr {$y0 - $ring_outer}]
+    return [list $x0 $y0 $x1 $y1]
+}
+
 # vias from Metal1 up to Metal4 at one point
 proc via_stack {x y} {
     foreach layer {metal1 metal2 metal3} { square $layer $x $y 0.2 }
@@ -431,32 +452,7 @@ proc narrow_mos {type name w l side x y up gate down bulk} {
     box values 0 $y 0 $y
     magic::gencell sg13g2::$type $name w $w l $l nf 1 guard 1 conn_gates 1 topc 0 botc 1 doports 0 \
         viasrc 80 viadrn 80 viagate 0 set_y_to_guard 0.7
-    select cell $name
-    box values {*}[selection]
-    lassign [selection] x0 y0 x1 y1
-    if {$side eq "left"} {
-        move to [grid [expr {$x - ($x1 - $x0)}]] $y0
-    } else {
-        move to [grid $x] $y0
-    }
-    select cell $name
-    set outline [selection]
-    lassign $outline x0 y0 x1 y1
-    set margin [expr {$type eq "sg13_hv_nmos" ? 0.46 : 0.77}]
-    set left [expr {$x0 + $margin}]
-    set right [expr {$x1 - $margin}]
-    set top [expr {$y1 - $margin}]
-    box values {*}$outline
-    select clear
-    select area [expr {$type eq "sg13_hv_nmos" ? "hvnmos" : "hvpmos"}]
-    lassign [selection] gx0 gy0 gx1 gy1
-    select clear
-    box values {*}$outline
-    select area polycont
-    lassign [selection] px0 py0 px1 py1
-    select clear
-    set xc [expr {($gx0 + $gx1) / 2.0}]
-    set yc [expr {($gy0 + $gy1) / 2.0}]
+    lassign [place_device $type $name $side $x] x0 y0 x1 y1 left right top xc yc py0 py1
     set yg [expr {($py0 + $py1) / 2.0 - 0.25}]
     set step [expr {$l + 0.38}]
     set xd [expr {$xc - $step / 2.0}]
