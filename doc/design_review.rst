@@ -181,7 +181,7 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - scripts/setup.sh installed matplotlib with pip into whatever python3 came first, which Debian's own python3 refuses.
      - moderate
      - Where python3's standard library is marked externally managed, setup takes Debian's python3-numpy and python3-matplotlib; any other python3 takes them from PyPI.
-     - a clean-clone .ci/run with /usr/bin first on PATH (README, CI time)
+     - clean-clone .ci/run with Debian's python3 alone put first on the PATH (a folder that holds a link to /usr/bin/python3), since /usr/bin first would also bring Debian's older Icarus 12 (README, CI time)
    * - V7
      - The datasheet put kT/C 4.6 dB under the ideal loop's quantization noise. The ideal loop leaves about 4e-10 V² in band, so kT/C lies about 8.6 dB under it.
      - minor

@@ -43,3 +43,13 @@ Amplitude of the -6 dBFS tone
 10^(-6/20) V is 0.5012 V, while the noise budget takes -6 dBFS as 0.5 V (0.125 V² of signal).
 The ideal loop gives 84.4 dB at 0.5012 V and 85.0 dB at 0.5 V, since its in-band quantization noise
 is tonal and moves with the amplitude. The tone runs use 0.5 V, recorded as -6.02 dBFS.
+
+Image path of a series of runs
+------------------------------
+
+When model.run first took a prebuilt image for the ripple search, it passed the image's path as
+compile_model returned it, relative to the project root, while the run starts in its own folder. vvp
+then found no image (``make model`` failed with "Unable to open input file"). The image path is now
+resolved before the run starts. The unit tests had passed, because they build in absolute temporary
+folders.
+

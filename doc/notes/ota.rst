@@ -414,6 +414,13 @@ under 1e-6 %). A loop with 60 degrees of margin would overshoot by about 9%.
 Design failures
 ---------------
 
+Offset on the fully extracted design. ota1_offset read 4.78 mV three sigma on the redrawn integ1 with
+bias extracted finger by finger, and 5.47 mV, over its 5 mV row, once bias's 34 extracted devices were
+merged back into 11 (clean-clone CI runs of commits a579b27 and 1436448). The circuit did not change,
+but the fixed-seed draws fall on other instances, so the circuit's own three sigma lies near the
+limit. Larger input and folding devices are the repair; they are not made yet, and the row stands on
+the list of open items with its figure.
+
 Device gm on the extracted cell. The loop and noise benches read the gm of the ``cmc`` devices and of the
 input pair by device name, which the extracted netlists renumber and split into fingers. A 1 Hz analysis
 now measures it (see Testbenches). The first version held the fold nodes at ac ground by a 1 kS
