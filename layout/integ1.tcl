@@ -89,17 +89,17 @@ set caps {}
 set y [channel 0.0 {avss vbn cmc}]
 set y [expr {$y + 2.0}]
 row $y {
-    {sg13_hv_nmos m11a 5 2 6 foldn vbn avss avss}
-    {sg13_hv_nmos m10a 5 2 6 foldp vbn avss avss}
-    {sg13_hv_nmos m13a 6.5 2 4 foldn cmc avss avss}
-    {sg13_hv_nmos m12a 6.5 2 4 foldp cmc avss avss}
-    {sg13_hv_nmos dn1a 5 2 2 avss avss avss avss}
+    {sg13_hv_nmos m11a 10 2.8 4 foldn vbn avss avss}
+    {sg13_hv_nmos m10a 10 2.8 4 foldp vbn avss avss}
+    {sg13_hv_nmos m13a 8 2.8 4 foldn cmc avss avss}
+    {sg13_hv_nmos m12a 8 2.8 4 foldp cmc avss avss}
+    {sg13_hv_nmos dn1a 8 2.8 2 avss avss avss avss}
 } {
-    {sg13_hv_nmos m11b 5 2 6 foldn vbn avss avss}
-    {sg13_hv_nmos m10b 5 2 6 foldp vbn avss avss}
-    {sg13_hv_nmos m13b 6.5 2 4 foldn cmc avss avss}
-    {sg13_hv_nmos m12b 6.5 2 4 foldp cmc avss avss}
-    {sg13_hv_nmos dn1b 5 2 2 avss avss avss avss}
+    {sg13_hv_nmos m11b 10 2.8 4 foldn vbn avss avss}
+    {sg13_hv_nmos m10b 10 2.8 4 foldp vbn avss avss}
+    {sg13_hv_nmos m13b 8 2.8 4 foldn cmc avss avss}
+    {sg13_hv_nmos m12b 8 2.8 4 foldp cmc avss avss}
+    {sg13_hv_nmos dn1b 8 2.8 2 avss avss avss avss}
 }
 set y [channel [expr {[top_of] + 1.0}] {avss foldp vbcn foldn avss}]
 set y [expr {$y + 2.0}]
@@ -128,14 +128,14 @@ set y [channel [expr {[top_of] + 1.0}] {avdd outp avdd outn avdd vbp}]
 set y [expr {$y + 2.5}]
 row $y {
     {sg13_hv_pmos m1a 10 1 11 tail vbp avdd avdd}
-    {sg13_hv_pmos m5a 5.5 1 10 srcn vbp avdd avdd}
-    {sg13_hv_pmos m4a 5.5 1 10 srcp vbp avdd avdd}
-    {sg13_hv_pmos dp2a 5.5 1 2 avdd avdd avdd avdd}
+    {sg13_hv_pmos m5a 10.5 2 12 srcn vbp avdd avdd}
+    {sg13_hv_pmos m4a 10.5 2 12 srcp vbp avdd avdd}
+    {sg13_hv_pmos dp2a 10.5 2 2 avdd avdd avdd avdd}
 } {
     {sg13_hv_pmos m1b 10 1 11 tail vbp avdd avdd}
-    {sg13_hv_pmos m5b 5.5 1 10 srcn vbp avdd avdd}
-    {sg13_hv_pmos m4b 5.5 1 10 srcp vbp avdd avdd}
-    {sg13_hv_pmos dp2b 5.5 1 2 avdd avdd avdd avdd}
+    {sg13_hv_pmos m5b 10.5 2 12 srcn vbp avdd avdd}
+    {sg13_hv_pmos m4b 10.5 2 12 srcp vbp avdd avdd}
+    {sg13_hv_pmos dp2b 10.5 2 2 avdd avdd avdd avdd}
 }
 set y [channel [expr {[top_of] + 1.0}] {srcp tail srcn}]
 set y [channel [expr {$y + 0.8}] {avdd inn avdd inp avdd}]
@@ -143,13 +143,13 @@ set y [expr {$y + 2.5}]
 
 # input pair in wells of its own, tied to the tail
 row $y {
-    {sg13_hv_pmos m3a 10 1 8 foldp inn tail tail}
-    {sg13_hv_pmos m2a 10 1 8 foldn inp tail tail}
-    {sg13_hv_pmos dp3a 10 1 2 tail tail tail tail}
+    {sg13_hv_pmos m3a 10 1.5 12 foldp inn tail tail}
+    {sg13_hv_pmos m2a 10 1.5 12 foldn inp tail tail}
+    {sg13_hv_pmos dp3a 10 1.5 2 tail tail tail tail}
 } {
-    {sg13_hv_pmos m3b 10 1 8 foldp inn tail tail}
-    {sg13_hv_pmos m2b 10 1 8 foldn inp tail tail}
-    {sg13_hv_pmos dp3b 10 1 2 tail tail tail tail}
+    {sg13_hv_pmos m3b 10 1.5 12 foldp inn tail tail}
+    {sg13_hv_pmos m2b 10 1.5 12 foldn inp tail tail}
+    {sg13_hv_pmos dp3b 10 1.5 2 tail tail tail tail}
 }
 set y [channel [expr {[top_of] + 1.0}] {foldn tail foldp}]
 

@@ -25,30 +25,30 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=avdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=avdd}
 T {tail 120u, 11 bias units} 30 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=1.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 0 {name=l5 lab=foldn}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=tail}
-T {gm 545u at ss_hot} 290 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M3 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm 545u at ss_hot, l 1.5u for offset} 290 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=M3 l=1.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l9 lab=foldp}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 540 -30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=tail}
-T {gm 545u at ss_hot} 550 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M4 l=1u w=110u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm 545u at ss_hot, l 1.5u for offset} 550 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M4 l=2u w=252u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l13 lab=srcp}
 C {lab_pin.sym} -20 220 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 20 190 0 0 {name=l15 lab=avdd}
 C {lab_pin.sym} 20 220 0 0 {name=l16 lab=avdd}
-T {58u, vds 0.35 v} 30 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=M5 l=1u w=110u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {58u, vds 0.35 v, l 2u for offset} 30 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 220 0 0 {name=M5 l=2u w=252u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 250 0 0 {name=l17 lab=srcn}
 C {lab_pin.sym} 240 220 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 280 190 0 0 {name=l19 lab=avdd}
 C {lab_pin.sym} 280 220 0 0 {name=l20 lab=avdd}
-T {58u, vds 0.35 v} 290 260 0 0 0.2 0.2 {}
+T {58u, vds 0.35 v, l 2u for offset} 290 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 220 0 0 {name=M6 l=0.5u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 250 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 500 220 0 0 {name=l22 lab=vbcp}
@@ -73,30 +73,30 @@ C {lab_pin.sym} 240 440 0 0 {name=l34 lab=vbcn}
 C {lab_pin.sym} 280 470 0 0 {name=l35 lab=foldn}
 C {lab_pin.sym} 280 440 0 0 {name=l36 lab=avss}
 T {vdsat 0.18 v at 13u, ss_hot} 290 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M10 l=2u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M10 l=2.8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l37 lab=foldp}
 C {lab_pin.sym} -20 660 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 20 690 0 0 {name=l39 lab=avss}
 C {lab_pin.sym} 20 660 0 0 {name=l40 lab=avss}
-T {60u, l 2u for gain} 30 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 660 0 0 {name=M11 l=2u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {60u, l 2.8u for gain and offset} 30 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 660 0 0 {name=M11 l=2.8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 630 0 0 {name=l41 lab=foldn}
 C {lab_pin.sym} 240 660 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 280 690 0 0 {name=l43 lab=avss}
 C {lab_pin.sym} 280 660 0 0 {name=l44 lab=avss}
-T {60u, l 2u for gain} 290 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=M12 l=2u w=52u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {60u, l 2.8u for gain and offset} 290 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 660 0 0 {name=M12 l=2.8u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 630 0 0 {name=l45 lab=foldp}
 C {lab_pin.sym} 500 660 0 0 {name=l46 lab=cmc}
 C {lab_pin.sym} 540 690 0 0 {name=l47 lab=avss}
 C {lab_pin.sym} 540 660 0 0 {name=l48 lab=avss}
-T {cmfb share, out cm near vcm} 550 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=M13 l=2u w=52u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cmfb share, out cm near vcm, l 2.8u for offset} 550 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 660 0 0 {name=M13 l=2.8u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 630 0 0 {name=l49 lab=foldn}
 C {lab_pin.sym} 760 660 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 800 690 0 0 {name=l51 lab=avss}
 C {lab_pin.sym} 800 660 0 0 {name=l52 lab=avss}
-T {cmfb share, out cm near vcm} 810 700 0 0 0.2 0.2 {}
+T {cmfb share, out cm near vcm, l 2.8u for offset} 810 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 880 0 0 {name=C1 model=cap_cmim w=16.330u l=16.330u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 850 0 0 {name=l53 lab=cmc}
 C {lab_pin.sym} 0 910 0 0 {name=l54 lab=outp}
