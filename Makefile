@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VIN ?= 0.05
 
-.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place decim-lint decim-tb decim-flow model \
+.PHONY: all netlist lvs-netlist layout extracted png test unit signoff run time-run crossings comp-in-place offset-split decim-lint decim-tb decim-flow model \
 	model-records model-plots figures corner-records clean
 
 all: netlist
@@ -122,6 +122,14 @@ crossings: netlist layout extracted
 # and five fixed-seed mismatch samples
 comp-in-place: netlist layout extracted
 	signoff sim offline/comp_in_place.toml comp_in_place --corner tt --samples 5 -j $(JOBS) --out build/comp_in_place
+
+# ota1's offset split by device group at one corner, outside CI: every sample run again with the kit's
+# mismatch kept on one group of ota1 alone, from a sample folder of the bench itself
+offset-split: netlist layout extracted
+	rm -rf build/offset_split
+	signoff sim signoff/modulator.toml ota1_offset --corner $(CORNER) --samples 2 --out build/offset_split/seed
+	python3 scripts/offset_split.py build/offset_split/seed/spec/ota1_offset/$(CORNER)_sample_1 --samples 300 \
+	  --jobs $(JOBS) --work build/offset_split/runs
 
 # decimator: lint alone, the testbench with its lint, and the stock flow, each in its own folder
 decim-lint:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, and rows W4 and W5 from the review of the plan to draw every block.
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, rows W4 and W5 from the review of the plan to draw every block, and row X1 from the review of the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - moderate
      - Every device, dummy or not, is a generator instance of its own with its own diffusion, and every dummy has all its terminals on a rail.
      - LVS of every drawn cell
+   * - X1
+     - ota1_offset passed or failed by the seed: 300 samples gave three sigma of 4.84 mV on the extracted ota1 of commit 1a012ad against the 5 mV row, so 30 samples read above or below 5 mV by the draw. The spread came about equally from the input pair, the PMOS sources and both folding sources.
+     - serious
+     - Every group made longer and larger at about the same W/L: input pair 240/1.5 um, PMOS sources 252/2 um, folding sources 80/2.8 and 64/2.8 um. The row takes 100 samples at every corner. Margins, settling and the fold nodes were run again on the extracted integ1 (doc/notes/ota.rst, Offset).
+     - ota1_offset at every corner on 100 samples; make offset-split (sigma by device group, 300 samples at tt, 1.61 mV before and 1.04 mV after); ota1_loop and integ1_step at 7, 10 and 13 uA

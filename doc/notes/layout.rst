@@ -11,7 +11,7 @@ guard ring.
 Floorplan
 ---------
 
-The cell is 258.0 um wide and 385.8 um tall (99,529 um2). It is mirrored about its centre line, with
+The cell is 258.0 um wide and 389.8 um tall (100,561 um2). It is mirrored about its centre line, with
 the p side on the left. sc1 fills the lower 221.6 um: the capacitor array at the bottom (y = 0 to
 159 um), then the Metal3 tracks and TopMetal1 buses that take the plates to their trunks, a row of NMOS
 switches (y = 183.6 to 191.4 um) and a row of PMOS switches (207.4 to 216.9 um). ota1 sits above in six
@@ -19,7 +19,7 @@ device rows: NMOS folding sources with the common-mode devices, NMOS cascodes, P
 sources with the tail, the input pair in wells of its own tied to the tail, and the common-mode
 switches. The four common-mode capacitors lie above the switches.
 
-A substrate ring on avss (1 um of p+ tap) encloses the whole of ota1, 184.2 um wide on its centre line.
+A substrate ring on avss (1 um of p+ tap) encloses the whole of ota1, 230.7 um wide on its centre line.
 Its lower side runs at y = 225.4 um, 8.1 um above the PMOS switch row of sc1, and it joins the avss
 trunk once, at that side.
 
@@ -149,87 +149,90 @@ Coupling
 --------
 
 The table gives the wiring capacitance between the sensitive nets and their largest neighbours, summed
-over the capacitors of Magic's netlist of integ1 (``make extracted``) for the previous drawing and the
-redrawn cell. Each p figure is set beside the
-mirrored n figure.
+over the capacitors of Magic's netlist of integ1 (``make extracted``), for the cell of commit 1a012ad and
+for the cell with ota1 resized for offset (commit ae89da3). Each p figure is set beside the mirrored n
+figure.
 
-.. list-table:: p/n coupling of integ1, extracted (fF), previous drawing and redrawn
+.. list-table:: p/n coupling of integ1, extracted (fF), before and after the resize of ota1
    :header-rows: 1
 
    * - nets
-     - previous
-     - redrawn
+     - 1a012ad
+     - ae89da3
    * - sump / summ, total
-     - 161.92 / 164.78
+     - 96.02 / 96.94
      - 96.02 / 96.94
    * - sump to summ
-     - 12.25
+     - 1.56
      - 1.56
    * - sump / summ to avss
-     - 75.19 / 79.88
+     - 44.33 / 44.60
      - 44.33 / 44.60
    * - sump / summ to the top plate of its own side, and of the other side
-     - 36.22 / 34.32, 6.84 / 6.48
-     - 20.64 / 20.87, 0 / 0
+     - 20.64 / 20.87, 0.00 / 0.00
+     - 20.64 / 20.87, 0.00 / 0.00
    * - sump / summ to outp / outn
-     - 15.65 / 15.04
+     - 16.79 / 16.76
      - 16.79 / 16.76
    * - sump / summ to all clocks
-     - 7.48 / 7.83
+     - 5.23 / 4.66
      - 5.23 / 4.66
    * - inn / inp to tail
-     - 30.94 / 33.99
      - 26.61 / 27.00
+     - 54.82 / 55.42
    * - inn / inp to avss, to avdd
-     - 2.03 / 3.92, 0.01 / 0.01
      - 2.11 / 4.53, 4.48 / 0.73
+     - 3.82 / 7.19, 5.43 / 1.17
    * - inn to inp
-     - 0.20
      - 1.76
+     - 2.20
    * - outp / outn, total
-     - 217.97 / 222.96
      - 203.30 / 191.59
+     - 203.60 / 191.88
    * - outp to outn
-     - 8.34
+     - 4.62
      - 4.62
    * - outp / outn to cmc
-     - 1.60 / 12.09
      - 1.70 / 1.89
+     - 1.70 / 1.93
    * - outp / outn to vcm
-     - 8.80 / 0.28
      - 4.03 / 3.40
+     - 4.09 / 3.40
    * - outp / outn to avss, to avdd
-     - 97.41 / 104.44, 8.47 / 9.44
      - 96.58 / 87.78, 15.69 / 13.30
+     - 96.70 / 87.88, 15.69 / 13.33
    * - foldp / foldn to tail
-     - 22.68 / 25.90
      - 22.62 / 26.36
+     - 26.02 / 31.97
    * - foldp / foldn to vbcn
-     - 6.62 / 6.65
      - 14.77 / 15.04
+     - 14.78 / 14.96
    * - foldp to foldn
-     - 7.20
      - 3.21
+     - 4.66
    * - cmc to p2, p2b
-     - 14.66, 13.34
+     - 1.37, 1.16
      - 1.37, 1.16
    * - vbn to p2, p2b, p1, p1b
-     - 12.23, 10.56, 1.29, 1.43
      - 0.07, 0.08, 1.44, 1.29
+     - 0.07, 0.08, 1.46, 1.32
    * - vbcn to p1, vbcp to p1b
-     - 8.15, 6.83
+     - 0.05, 0.05
      - 0.05, 0.05
    * - wiring capacitance of integ1
-     - 2294
      - 1935
+     - 2218
 
-cmc now couples 1.70 fF to outp and 1.89 fF to outn, against its 0.4 pF sense capacitors. The clock
-couplings of cmc and vbn that remain are those at the common-mode switches that join these nets to their
+cmc couples 1.70 fF to outp and 1.93 fF to outn, against its 0.4 pF sense capacitors. The clock
+couplings of cmc and vbn are those at the common-mode switches that join these nets to their
 capacitors, and the cascode bias lines have under 0.1 fF to all clocks together. The imbalance at inn
-and inp comes from the gate risers of the input pair, as in integ2: the inn risers cross two avdd tracks
-and the inp track, the inp risers one avdd track. The 3.8 fF is under 0.05% of the capacitance at a
-summing node. outp has 8.8 fF more to avss than outn and 2.4 fF more to avdd, against the 6 pF of Ci
-on each output.
+and inp to avss and avdd comes from the gate risers of the input pair, as in integ2: the inn risers
+cross two avdd tracks and the inp track, the inp risers one avdd track. inn has 3.4 fF less to avss and
+4.3 fF more to avdd than inp, 0.9 fF in all, under 0.02% of the capacitance at a summing node. The
+larger input pair doubles the capacitance from inn and inp to tail, which is common to both sides. The
+longer input and folding devices also lengthen the tail track beside the fold nodes, and foldn has
+6.0 fF more to tail than foldp, against 3.7 fF before the resize. outp has 8.8 fF more to avss than
+outn and 2.4 fF more to avdd, against the 6 pF of Ci on each output.
 
 Pins
 ----
@@ -286,7 +289,7 @@ integ1 and ota1 are listed with their layout in signoff/modulator.toml as well a
 signoff/integ1.toml, so every bench of the modulator simulates the extracted netlists. The benches that
 hold integ1 (integ1_step, ota1_loop, startup, power and modulator_dc) get the flat extracted integ1, and
 those that hold ota1 alone (ota1_ac, ota1_noise, ota1_offset) get ota1 extracted from its own subcell of
-the same GDS (270 devices). LVS reads build/lvs/ (``make lvs-netlist``): sc1 and ota1 netlisted by xschem
+the same GDS (286 devices). LVS reads build/lvs/ (``make lvs-netlist``): sc1 and ota1 netlisted by xschem
 with ``lvs_ignore`` set, which drops their wire-load capacitors, and integ1 without its xw\_ loads. The
 drawn cell carries its own wiring capacitance once extracted. spice/integ1.spice keeps the estimated
 wire loads for reference, and no deck includes it.
@@ -646,6 +649,13 @@ signoff/modulator.toml --only faults`` was not run.
 
 Design failures
 ---------------
+
+Folding row wider than the array
+   With ota1 resized for offset, the folding sources kept their 5 um fingers at 2.8 um length
+   (8 fingers a half for M10 and M11, 4 um fingers for M12 and M13), and their row grew to 296 um,
+   wider than the 258 um of the capacitor array and of sc1. The row now has 10 um and 8 um fingers,
+   4 a half, and ota1 is 231 um wide. The row is taller, and the total width and length of
+   every device are those of the schematic, which is all that LVS and the mismatch models read.
 
 Stale generator cells
    The second run of the script read the device cells that the first run had written into its folder,

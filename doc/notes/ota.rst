@@ -38,10 +38,10 @@ near 0.18 V at 13 uA and ss_hot. ota2 has cascodes of the same current density (
      - 220/1, 22
    * - M2, M3
      - input pair
-     - 160/1, 16
+     - 240/1.5, 24
    * - M4, M5
      - PMOS sources
-     - 110/1, 11
+     - 252/2, 24
    * - M6, M7
      - PMOS cascodes
      - 120/0.5, 24
@@ -50,10 +50,10 @@ near 0.18 V at 13 uA and ss_hot. ota2 has cascodes of the same current density (
      - 120/1, 24
    * - M10, M11
      - folding sources on ``vbn``
-     - 60/2, 12
+     - 80/2.8, 8
    * - M12, M13
      - folding sources on ``cmc``
-     - 52/2, 12
+     - 64/2.8, 8
    * - M14 to M29
      - refresh switches
      - 1/0.45 NMOS, 2/0.45 PMOS
@@ -75,8 +75,8 @@ near 0.18 V at 13 uA and ss_hot. ota2 has cascodes of the same current density (
    * - ota1
      - 118 uA
      - 58 uA
-     - 60 uA on vbn, the rest on cmc
-     - 234.1 uA
+     - 66 uA on vbn, 50 uA on cmc
+     - 233 uA
    * - ota2
      - 30 uA
      - 13 uA
@@ -88,8 +88,15 @@ near 0.18 V at 13 uA and ss_hot. ota2 has cascodes of the same current density (
      -
      - 32.1 uA
 
-The supply currents of ota1 and bias are from the operating point of the ota1_ac circuit at tt and
-10 uA with the present sizes, and ota2's from its first-cut runs, since only its cascodes changed.
+The currents of ota1 are from the operating point of the ota1_offset circuit on the schematic at tt
+and 10 uA without mismatch (commit ae89da3), the bias current from that of the ota1_ac circuit before
+the resize, and ota2's from its first-cut runs, since only its cascodes changed.
+
+The input pair, the PMOS sources and both folding sources are sized for offset as well as for their
+currents (see Offset). Their lengths differ from those of the bias units that they copy (PMOS 1 um,
+NMOS 2 um), so their currents are set by width at tt and follow the units only to within a few
+percent over the corners. The common-mode loop takes up the difference, and the output common mode
+stays within 19 mV of vcm in every ac bench.
 
 Testbenches
 -----------
@@ -167,7 +174,7 @@ gives about 5. ``out_cm_err_mv`` guards the operating point as in the other ac b
 Results
 -------
 
-All figures are from the schematic netlists, simulated with ``signoff sim`` and the bench at its commit.
+The tables of this section hold ota1 before its resize for offset, whose figures are in Offset. All figures are from the schematic netlists, simulated with ``signoff sim`` and the bench at its commit.
 Nothing is extracted. The benches now simulate the extracted ota1 and integ1, and their figures are in
 Layout of integrator 1, section Modulator benches on the extracted cell. The ibias runs are ``--at ibias=7u,10u,13u``.
 
@@ -387,11 +394,9 @@ The analog supply power of the running modulator is 1.128 mW at tt (signoff sim 
 bb828bb), against 1.13 mW for the first cut, because the wider cascodes and the re-centred diodes leave
 every current as it was.
 
-ota1_offset gives 3.25 mV three sigma over its 30 samples at tt (signoff sim ota1_offset, tt, commit
-bb828bb), against 3.24 mV for the first cut. On the extracted ota1 with merged fingers it gives 4.52 mV
-(CI run of commit 8ed61a4), still within the 5 mV row. The cause of the rise was not looked into. The
-drawn sources and folding devices have narrower fingers than the schematic (5.5 and 6.5 um against 10
-and 4.3 um), and the fixed-seed draws fall differently on the merged instances, so both can move it.
+ota1_offset gave 3.25 mV three sigma over its 30 samples at tt (signoff sim ota1_offset, tt, commit
+bb828bb), against 3.24 mV for the first cut, and 4.52 mV on the extracted ota1 with merged fingers (CI
+run of commit 8ed61a4). The resize for offset came later (see Offset).
 
 Phase margin near 90 degrees
 ----------------------------
@@ -411,15 +416,120 @@ frozen in phase 2 (benches/ota1_step.sp, extracted integ1, working tree of commi
 moves by 5.01 mV, its 10 to 90% rise takes 14.6 ns, and it never passes its final value (overshoot
 under 1e-6 %). A loop with 60 degrees of margin would overshoot by about 9%.
 
+Offset
+------
+
+The kit's statistical models give every transistor instance a threshold shift of 4.5 mV um (PMOS) or
+7 mV um (NMOS) over the root of its gate area, a mobility factor that scales the same way, and an
+absolute shift of 3 nm in its width and length. The length shift does not shrink with width, so for a
+1 um device it moves the current by 0.3% whatever the width, and only a longer channel reduces it.
+Every matched pair whose current reaches a fold node adds to the input offset: the input pair directly,
+the PMOS sources and both folding sources in the ratio of their gm (or their current, for the length
+shift) to that of the input pair. The cascodes add almost nothing, because their source impedance
+is high, and the tail is common to both sides.
+
+``make offset-split`` (scripts/offset_split.py) runs every sample of ota1_offset again with the kit's
+mismatch switch cleared on every transistor but one group of ota1, so each group's share of the
+spread can be read alone. The table gives sigma of 300 fixed-seed samples at tt on the extracted ota1,
+before the resize (commit 1a012ad) and after it (commit ae89da3).
+
+.. list-table:: ota1 offset by device group, sigma in mV (make offset-split CORNER=tt, extracted)
+   :header-rows: 1
+
+   * - group
+     - before: W/L (um)
+     - sigma
+     - after: W/L (um)
+     - sigma
+   * - input pair M2, M3
+     - 160/1
+     - 0.757
+     - 240/1.5
+     - 0.485
+   * - PMOS sources M4, M5
+     - 110/1
+     - 0.761
+     - 252/2
+     - 0.353
+   * - folding sources on vbn, M10, M11
+     - 60/2
+     - 0.814
+     - 80/2.8
+     - 0.594
+   * - folding sources on cmc, M12, M13
+     - 52/2
+     - 0.706
+     - 64/2.8
+     - 0.503
+   * - cascodes M6 to M9
+     - 120/0.5, 120/1
+     - 0.020
+     - unchanged
+     - 0.014
+   * - all devices
+     -
+     - 1.614
+     -
+     - 1.035
+
+Three sigma went from 4.84 to 3.14 mV on these 300 samples. Each group was made longer at about the
+same W/L, so the saturation voltages, and with them the output swing, stay where they were. The PMOS
+sources gained most, because their area grew 4.6 times and their length doubled. The input pair was
+kept to 1.5 um, because its gate capacitance sets the feedback factor of integrator 1.
+
+ota1_offset itself now takes 100 samples at every corner (signoff sim ota1_offset, commit ae89da3,
+extracted). Mean plus and minus three sigma lie within -3.28 to 3.09 mV at tt, -3.47 to 3.30 mV at
+ss_hot, -3.09 to 2.91 mV at ss_cold and -3.06 to 2.87 mV at ff_cold, against the row's 5 mV.
+
+The resize was checked on the extracted integ1 at every corner and at 7, 10 and 13 uA of ibias
+(signoff sim, commit ae89da3), against the clean-clone CI run of commit 1436448 before it:
+
+.. list-table:: ota1 and integrator 1 before and after the resize for offset (extracted, worst corner)
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - gain over the 1.6 V swing, 10 uA and 13 uA (dB, ss_hot)
+     - 70.03, 67.65
+     - 72.59, 70.79
+   * - differential margin in phase 2, 10 uA and 7 uA (deg, ff_cold)
+     - 91.37, 90.35
+     - 88.20, 87.53
+   * - differential margin in phase 1 and in reset (deg, ff_cold)
+     - 80.11, 77.92
+     - 78.29, 74.79
+   * - common-mode margin in phase 2, 10 uA (deg, ff_cold)
+     - 91.71
+     - 91.30
+   * - integ1_settle, 10 uA and 7 uA (ns, ss_hot)
+     - 125.8, 154.4
+     - 132.4, 162.5
+   * - settling of the largest step, 10 uA and 7 uA (ns, ss_hot)
+     - 141.9, 179.3
+     - 148.1, 186.9
+   * - noise estimate at ss_hot (dB)
+     - 86.59
+     - 88.41
+   * - output common-mode error of the ac benches (mV)
+     - 14.37
+     - 18.48
+
+The longer PMOS sources and folding sources have a higher output resistance, so the gain rose. The
+larger input pair and the longer folding devices load the fold nodes and lower the feedback factor of
+integrator 1, so the margins and the settling lost a little. OTA1's in-band flicker noise was 10.3 uV rms at tt and
+12.5 uV rms at ss_hot on the schematic before, and is 6.8 and 8.4 uV rms on the extracted ota1 after.
+
 Design failures
 ---------------
 
 Offset on the fully extracted design. ota1_offset read 4.78 mV three sigma on the redrawn integ1 with
 bias extracted finger by finger, and 5.47 mV, over its 5 mV row, once bias's 34 extracted devices were
-merged back into 11 (clean-clone CI runs of commits a579b27 and 1436448). The circuit did not change,
-but the fixed-seed draws fall on other instances, so the circuit's own three sigma lies near the
-limit. Larger input and folding devices are the repair; they are not made yet, and the row stands on
-the list of open items with its figure.
+merged back into 11 (clean-clone CI runs of commits a579b27 and 1436448). The circuit had not changed,
+but the fixed-seed draws fell on other instances. On 300 samples the circuit's own three sigma was
+4.84 mV, so 30 samples passed or failed by the seed. The spread came about equally from the input
+pair, the PMOS sources and both folding sources. Every group was made longer and larger (see Offset), and the row now takes
+100 samples at every corner.
 
 Device gm on the extracted cell. The loop and noise benches read the gm of the ``cmc`` devices and of the
 input pair by device name, which the extracted netlists renumber and split into fingers. A 1 Hz analysis

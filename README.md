@@ -132,6 +132,7 @@ On a fresh machine each of these commands does all of its own set-up:
 | `make time-run CORNER=tt` | 16 timed cycles of the whole modulator, for the estimate of CI time |
 | `make crossings JOBS=2` | each block's shortest bench at the three corners that cross the specification's ranges (doc/crossings.rst) |
 | `make comp-in-place JOBS=2` | the comparator's offset and kickback with integrator 2 as its source |
+| `make offset-split CORNER=tt JOBS=4` | ota1's offset spread by device group: every sample of ota1_offset run again with the kit's mismatch kept on one group alone, 300 samples |
 | `make png` | the layout plots doc/integ1_layout.png, doc/integ2_layout.png and doc/cells_layout.png (bias, clkgen, comp, dacsel and outbuf side by side) from the built layouts |
 | `signoff sim offline/amplifier_step.toml ota1_step --corner ff_cold` | a 10 mV step of integrator 1 in the frozen integrating phase, whose overshoot shows the phase margin in time |
 
