@@ -115,7 +115,7 @@ Timing of bs and clkd
 The comparator decides on the rising edge of clk, while both integrators hold their outputs. bs
 settles within 40 ns of that edge and holds its value for the whole cycle. On the drawn comp and
 outbuf, bs crosses dvdd/2 at most 12.1 ns after the edge (row bs_delay of signoff/comp.toml, worst
-at ss_hot over the four corners with ±5 mV on v2, clean-clone CI run of commit a579b27). The decimator registers bs
+at ss_hot over the four corners with ±5 mV on v2, clean-clone CI run of commit ab59c94). The decimator registers bs
 on the falling edge of clkd, half a cycle after bs changes. While rst_n is low, bs is 0, and it stays
 0 until the first decision after rst_n rises, so the decimator never sees an unknown value.
 
@@ -192,7 +192,7 @@ ss_hot) are not reached. After 4096 cycles of +1.2 V, -1.2 V or a 1.5 V sine, th
    :width: 100%
 
    Error of the sinc2-weighted mean of 256 bits on transistors (every leaf extracted) at the three
-   locked inputs, every corner, from the clean-clone CI run of commit a579b27.
+   locked inputs, every corner, from the clean-clone CI run of commit ab59c94.
 
 Model
 -----
@@ -205,13 +205,17 @@ parameter is taken at the corner from block simulations on the same netlists as 
 step of each integrator for Cs/Ci, its time constant, slew rate and settling window, the
 comparator's offset, and OTA1's noise from .noise. modulator_dc compares the model with the
 transistors on the sinc2-weighted mean at each corner and input (model_agree). The parameters of
-the clean-clone CI run of commit a579b27 are:
+the clean-clone CI run of commit ab59c94 are:
 
 .. include:: model_params.rst
 
-OTA1's input-referred flicker noise, the largest noise term, is 12.4 µV rms from 31.25 Hz to 8 kHz at ss_hot (8.3 to 10.3 µV at the other corners), from the .noise analysis that model_sndr runs at each corner in the same run (noise_flicker_inband_v2 in the table above). OTA1's input offset
-from mismatch is the ota1_offset row of the figures (three sigma of 30 samples, extracted). It adds
-directly to the input, so it is the main part of the untrimmed DC offset of the converter.
+OTA1's input-referred flicker noise is 8.2 µV rms from 31.25 Hz to 8 kHz at ss_hot (5.3 to 6.7 µV at
+the other corners), from the .noise analysis that model_sndr runs at each corner in the same run
+(noise_flicker_inband_v2 in the table above). It now lies near the kT/C and thermal terms. OTA1's
+input offset from mismatch is the ota1_offset row of the figures, three sigma of 100 fixed-seed
+samples at each corner on the extracted ota1: mean plus and minus three sigma lie within -3.5 and
+3.3 mV at every corner. It adds directly to the input, so it is the main part of the untrimmed DC
+offset of the converter.
 
 Layout
 ------
@@ -226,7 +230,7 @@ outbuf are drawn as they are, and clkgen, comp and dacsel, which switch every cy
 ring. The layout notes (doc/notes/layout.rst) give each cell's floorplan, centroid and coupling
 tables. The top cell that places and joins the leaves is not drawn yet.
 
-.. list-table:: Drawn cells in the clean-clone CI run of commit a579b27 (signoff/integ1.toml, integ2.toml and comp.toml)
+.. list-table:: Drawn cells in the clean-clone CI run of commit ab59c94 (signoff/integ1.toml, integ2.toml and comp.toml)
    :header-rows: 1
 
    * - Cell
@@ -235,8 +239,8 @@ tables. The top cell that places and joins the leaves is not drawn yet.
      - LVS
      - DRC
    * - integ1
-     - 99,529
-     - 1935
+     - 100,561
+     - 2218
      - 75 devices and 29 ports match
      - no violation
    * - integ2
