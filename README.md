@@ -138,7 +138,9 @@ The 288-cycle transients of the whole modulator set the time of CI. The clean-cl
 commit ab59c94 exited 0 in 77.3 minutes of wall time on 8 cores (4638 s), with the four configurations
 side by side. Its twelve modulator_dc runs took 30 to 37 minutes each, eight side by side and then four,
 and started 7 minutes into the run. For its first four minutes the machine also ran a second copy of `.ci/run`, which was
-stopped before any whole-modulator transient began. The runs of a579b27 and 1436448, before the resize of ota1, took
+stopped before any whole-modulator transient began. The clean-clone `.ci/run` of commit 2b8a4fd, which changes only
+documents and generated figures, exited 0 in 76.2 minutes (4569 s) on an otherwise idle machine, with
+every configuration at SIGNOFF PASS. The runs of a579b27 and 1436448, before the resize of ota1, took
 72.6 and 63.3 minutes. `make time-run` on an otherwise idle machine, four runs side by side, gave 6.03
 and 6.64 s a cycle at tt and ss_cold after the resize against 5.99 and 6.32 s before, so the resize
 costs up to 5% a cycle and most of the spread between runs is the machine's. That is above the
