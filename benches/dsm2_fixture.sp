@@ -2,6 +2,12 @@
 
 .include solver.inc
 
+* the whole-modulator runs alone take a charge tolerance of 5e-14 in the step control (ngspice's
+* default is 1e-14): about 1.4 times fewer Newton iterations, and the same decoded means within one
+* step of the decoder (doc/notes/modulator.rst, Speed of the whole-modulator runs). 1e-13 stopped with
+* "Timestep too small" at ff_cold.
+.options chgtol=5e-14
+
 * the log names every cell that was read, and which of them were extracted
 .control
 shell grep "^\* " cells.spice

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, rows W4 and W5 from the review of the plan to draw every block, and row X1 from the review of the drawn leaves.
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, rows W4 and W5 from the review of the plan to draw every block, and rows X1 and X11 from the review of the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - serious
      - Every group made longer and larger at about the same W/L: input pair 240/1.5 um, PMOS sources 252/2 um, folding sources 80/2.8 and 64/2.8 um. The row takes 100 samples at every corner. Margins, settling and the fold nodes were run again on the extracted integ1 (doc/notes/ota.rst, Offset).
      - ota1_offset at every corner on 100 samples; make offset-split (sigma by device group, 300 samples at tt, 1.61 mV before and 1.04 mV after); ota1_loop and integ1_step at 7, 10 and 13 uA
+   * - X11
+     - clkgen's four RC taps drive plain inverters, which conduct for 6 to 8 ns each edge on the avdd that the amplifiers share, and the open item that names a sharper edge there as the lever for the simulator was untested.
+     - minor
+     - Open in part. The lever idea was tried on a diagnostic copy outside the product: with the Schmitt stage of the clock input at the four taps, the two ff_cold runs that stopped with chgtol 1e-13 finished, with the same bits as the unmodified design at chgtol 5e-14 (doc/notes/modulator.rst, Speed of the whole-modulator runs). The Schmitt stages are not in the product yet, and clkgen_timing's supply current after them is not measured.
+     - the diagnostic runs of doc/notes/modulator.rst; clkgen_timing's supply current before (18.6 to 24.3 uA over the corners, working tree of c4d8b19)

@@ -12,8 +12,10 @@ Simulator settings
 ------------------
 
 The decks of the whole circuit run with KLU, 1 fF from every node to ground (``cshunt``) and a time
-step of at most 1 ns, at the configuration's reltol 1e-4. A 288-cycle run of modulator_dc takes about
-5.6 s a clock cycle at tt on one thread, 27 minutes in all.
+step of at most 1 ns, at the configuration's reltol 1e-4, and with a charge tolerance (chgtol) of 5e-14
+in the step control, five times ngspice's default; no other deck changes chgtol. A 288-cycle run of
+modulator_dc took 6.1 to 7.4 s a clock cycle in CI before chgtol was raised (clean-clone run of
+2b8a4fd, eight runs side by side).
 
 Speed of the whole-modulator runs
 ---------------------------------
@@ -26,10 +28,192 @@ and about 4450 iterations. About 440 of the points sit at the 1 ns step limit in
 and the rest fall in the 30 ns after each clock edge, while clkgen switches its phases in turn. The quiet
 part holds about a sixth of the iterations, so a longer maximum step alone can't give much.
 
-No setting of the simulator alone was found that makes these runs 1.5 times faster and still finishes
-them, and today's settings are kept. Every candidate that was run at full length stopped with
-"Timestep too small" before the end, and so did every candidate near 1.5 times, at the latest in cycle
-163.
+The whole-modulator decks (modulator_dc, startup, power and time_run, through
+benches/dsm2_fixture.sp) take chgtol 5e-14. It cuts the Newton iterations by 1.37 times at tt and 1.40
+times at ss_cold, less than the 1.5 times that was asked, and every run of the configuration finished
+with it (table below). chgtol 1e-13 cuts them by 1.56 to 1.60 times and stopped two of the twelve
+runs at ff_cold, so it is not used. The item stays on the list of open items (ci_speed_lever).
+
+Lever on the extracted design
+   All runs here use the header and netlists of the working tree of c4d8b19, whose circuit is that of
+   the clean-clone CI run of 2b8a4fd: every leaf extracted, ota1 after the resize for offset. The 16-cycle
+   counts come from ngspice run directly on one thread (``rusage``) on the header and netlist that
+   signoff wrote for that CI run at vin 0.7 V; the full sets from
+   ``signoff sim signoff/modulator.toml modulator_dc startup power --corner tt,ss_hot,ss_cold,ff_cold -j 8``
+   with the option in the fixture. The bits and means are compared with those of the CI run of
+   2b8a4fd (default chgtol).
+
+.. list-table:: Newton iterations of 16 cycles at vin 0.7 V
+   :header-rows: 1
+
+   * - Corner
+     - default chgtol
+     - chgtol 5e-14
+     - chgtol 1e-13
+   * - tt
+     - 90768
+     - 66264 (1.37 times)
+     - 58185 (1.56 times)
+   * - ss_cold
+     - 94265
+     - 67358 (1.40 times)
+     - 58897 (1.60 times)
+
+.. list-table:: The twelve modulator_dc runs with chgtol 1e-13 (bits against the CI run of 2b8a4fd)
+   :header-rows: 1
+
+   * - Corner, vin
+     - bit_mean before, after
+     - First bit that differs
+     - Bits that differ
+   * - tt, -0.6
+     - -0.599927, -0.599927
+     - 222
+     - 27
+   * - tt, 0.05
+     - 0.050145, 0.050145
+     - 153
+     - 4
+   * - tt, 0.7
+     - 0.700097, 0.699734
+     - 150
+     - 16
+   * - ss_hot, -0.6
+     - -0.599927, -0.599927
+     - none
+     - 0
+   * - ss_hot, 0.05
+     - 0.050145, 0.050145
+     - 277
+     - 4
+   * - ss_hot, 0.7
+     - 0.699855, 0.699855
+     - 197
+     - 18
+   * - ss_cold, -0.6
+     - -0.599927, -0.599927
+     - 202
+     - 32
+   * - ss_cold, 0.05
+     - 0.050145, 0.050145
+     - 79
+     - 8
+   * - ss_cold, 0.7
+     - 0.700097, 0.700097
+     - 178
+     - 28
+   * - ff_cold, -0.6
+     - stopped in cycle 271
+     -
+     -
+   * - ff_cold, 0.05
+     - 0.050145, 0.050024
+     - 243
+     - 5
+   * - ff_cold, 0.7
+     - stopped in cycle 57
+     -
+     -
+
+.. list-table:: The twelve modulator_dc runs with chgtol 5e-14 (bits against the CI run of 2b8a4fd)
+   :header-rows: 1
+
+   * - Corner, vin
+     - bit_mean before, after
+     - err_pct_fs before, after
+     - First bit that differs
+     - Bits that differ
+   * - tt, -0.6
+     - -0.599927, -0.599927
+     - 0.0073, 0.0073
+     - none
+     - 0
+   * - tt, 0.05
+     - 0.050145, 0.050145
+     - 0.0145, 0.0145
+     - none
+     - 0
+   * - tt, 0.7
+     - 0.700097, 0.699855
+     - 0.0097, 0.0145
+     - 150
+     - 14
+   * - ss_hot, -0.6
+     - -0.599927, -0.599927
+     - 0.0073, 0.0073
+     - none
+     - 0
+   * - ss_hot, 0.05
+     - 0.050145, 0.050145
+     - 0.0145, 0.0145
+     - 277
+     - 4
+   * - ss_hot, 0.7
+     - 0.699855, 0.699855
+     - 0.0145, 0.0145
+     - 229
+     - 12
+   * - ss_cold, -0.6
+     - -0.599927, -0.599927
+     - 0.0073, 0.0073
+     - none
+     - 0
+   * - ss_cold, 0.05
+     - 0.050145, 0.050145
+     - 0.0145, 0.0145
+     - none
+     - 0
+   * - ss_cold, 0.7
+     - 0.700097, 0.700097
+     - 0.0097, 0.0097
+     - 181
+     - 4
+   * - ff_cold, -0.6
+     - -0.599927, -0.599927
+     - 0.0073, 0.0073
+     - none
+     - 0
+   * - ff_cold, 0.05
+     - 0.050145, 0.050145
+     - 0.0145, 0.0145
+     - none
+     - 0
+   * - ff_cold, 0.7
+     - 0.699855, 0.699855
+     - 0.0145, 0.0145
+     - 238
+     - 12
+
+With chgtol 5e-14 the start-up run gave 5 to 6 cycles over the corners and the power run 1.0154 to
+1.2643 mW (1.1437 mW at tt, 1.1439 mW in the CI run of 2b8a4fd). The set ran in two waves of about 25
+minutes on 8 cores, eight runs side by side and then four beside the start-up and power runs, at 4.6
+to 5.1 s a cycle against 6.1 to 7.4 s in the CI run of 2b8a4fd.
+
+A change of the step sequence changes the bits of this loop after some cycles, as any small numerical
+difference does in a loop that keeps its errors; the decoded mean then moves by one step of the
+sinc2 decoder at most. With chgtol 5e-14 only the run at tt and 0.7 V moved (err_pct_fs 0.0097 to
+0.0145), with 1e-13 that run moved by 0.036% FS and the one at ff_cold and 0.05 V by 0.012% FS, against
+the 1% FS of dc_track. Both ff_cold runs with chgtol 1e-13 stopped 10 to 13 ns after a clock edge. A rerun of the
+0.7 V case that saved clkgen's nodes stopped at the same time (27.945 us): the RC node e2 was ramping
+through 1.86 V (vdd 3.6 V) with its inverter's output f2 at 2.04 V and the NOR output n1 starting to
+rise, and the step had grown to 1.4 ns across that ramp before every retry failed.
+
+Schmitt stages at the taps, a diagnostic copy
+   Review row X11 asks for the weak-feedback Schmitt stage of the clock input at clkgen's four RC taps,
+   and for the lever idea to be tried outside the product first. In a copy of the CI netlist (not a
+   product file) the eight tap devices of the extracted clkgen were replaced by four such stages
+   (1.0/0.45 um PMOS and 0.5/0.45 um NMOS stacks, 0.3/2 um feedback devices, no wiring added). At the
+   default chgtol their bits at tt and ss_cold (0.7 V, 288 cycles) were the same as the unmodified
+   design's, bit for bit. With chgtol 1e-13 they finished both runs that had stopped at ff_cold (-0.6 and
+   0.7 V), with the same bits as chgtol 5e-14 on the unmodified design, and at tt and ss_cold with the same
+   bits as chgtol 1e-13 without them, at 3% more iterations (800775 against 776728 at tt, 288 cycles).
+   So on these runs the sharper edge carries the 1.5-times setting through; the change to the product
+   and the rest of the set are not made or run.
+
+The first search, on schematic leaves
+   The study below was made before the leaves were drawn. Its stops at tt and ss_cold did not come back
+   on the extracted design, where chgtol 1e-13 finished every run but the two at ff_cold; the cause of
+   the difference was not isolated.
 
 The reference runs were made with ``signoff sim signoff/modulator.toml modulator_dc --at vin=0.7`` on
 the working tree of commit 63ddada, with the schematic leaves and the extracted integ1. Each candidate
@@ -221,10 +405,11 @@ Runs that stop at a clock edge
 
 Speed settings that stop the run
    Looser step control (a larger chgtol, trapezoidal integration, a longer maximum step, or these
-   together) cut the iterations of a whole-modulator run by up to 1.7 times. Every such setting that was
-   run at full length, and every one near 1.5 times, stopped with "Timestep too small" where e1 or e2 of
-   clkgen crosses its inverter's threshold. A tighter Newton tolerance did not carry them through. No fix was found in the simulator settings, so today's
-   settings are kept.
+   together) cut the iterations of a whole-modulator run by up to 1.7 times. On the schematic leaves every
+   such setting that was run at full length, and every one near 1.5 times, stopped with "Timestep too
+   small" where e1 or e2 of clkgen crosses its inverter's threshold, and a tighter Newton tolerance did
+   not carry them through. On the extracted design chgtol 1e-13 stopped only at ff_cold, at the same
+   kind of crossing, and chgtol 5e-14 finished every run; 5e-14 is used.
 
 Saved vectors of the command benches
    The first cut of the run wrapper saved the names of the output files instead of the node expressions,
