@@ -135,21 +135,24 @@ On a fresh machine each of these commands does all of its own set-up:
 ## CI time
 
 The 288-cycle transients of the whole modulator set the time of CI. The clean-clone `.ci/run` of
-commit ab59c94 exited 0 in 77.3 minutes of wall time on 8 cores (4638 s), with the four configurations
-side by side. Its twelve modulator_dc runs took 30 to 37 minutes each, eight side by side and then four,
-and started 7 minutes into the run. For its first four minutes the machine also ran a second copy of `.ci/run`, which was
-stopped before any whole-modulator transient began. The clean-clone `.ci/run` of commit 2b8a4fd, which changes only
-documents and generated figures, exited 0 in 76.2 minutes (4569 s) on an otherwise idle machine, with
-every configuration at SIGNOFF PASS. The runs of a579b27 and 1436448, before the resize of ota1, took
-72.6 and 63.3 minutes. `make time-run` on an otherwise idle machine, four runs side by side, gave 6.03
-and 6.64 s a cycle at tt and ss_cold after the resize against 5.99 and 6.32 s before, so the resize
-costs up to 5% a cycle and most of the spread between runs is the machine's. That is above the
-30 minutes that CI aims at and under its 120. The small cells' extracted netlists have their fingers
-merged and shorted dummies dropped, as the integrators' have (doc/notes/layout.rst). No simulator
-setting alone was found that makes these runs 1.5 times faster and still finishes them: every candidate
-near 1.5 times stopped with "Timestep too small" where the slow RC node of clkgen's delay stage crosses
-its inverter's threshold (doc/notes/modulator.rst, and the list of open items). The model's block runs
-add about 65 s to each modulator_dc run. The bench `minutes` allow 7 s a cycle, twice over.
+commit 0a3e196 exited 0 in 55.2 minutes of wall time (3312 s) on 8 cores of an otherwise idle machine,
+with the four configurations side by side and every one at SIGNOFF PASS (modulator 65 of 65 rows, 4 of
+4 faults caught). Its twelve modulator_dc runs took 21 to 24 minutes each, at 4.30 to 4.81 s a cycle,
+eight side by side from 6 minutes into the run and then four; the faults took the last 3 minutes.
+That is above the 30 minutes that CI aims at and under its 120.
+
+The whole-modulator decks take a charge tolerance of 5e-14 in the simulator's step control (ngspice's
+default is 1e-14), which cuts their Newton iterations by 1.37 to 1.40 times. Against the CI run of
+2b8a4fd (76.2 minutes, 6.1 to 7.4 s a cycle, same circuit) it left the bits of six of the twelve
+modulator_dc runs as they were, changed those of the other six from bit 150 to 277 on (the same bits
+as the run of the working tree before this CI run), and moved the decoded mean of one run by one step of the decoder (tt, 0.7 V: 0.0097 to
+0.0145% FS); every other figure in the values of the four configurations is the same, but the power at tt
+in its fifth digit (1.14359 to 1.14374 mW). A tolerance of 1e-13 (1.56 to 1.60 times) stopped two of the twelve runs with
+"Timestep too small", so the 1.5 times asked is not reached and stays on the list of open items
+(doc/notes/modulator.rst, Speed of the whole-modulator runs). The small cells' extracted netlists
+have their fingers merged and shorted dummies dropped, as the integrators' have (doc/notes/layout.rst).
+The model's block runs add about 65 s to each modulator_dc run. The bench `minutes` allow 7 s a cycle,
+twice over.
 
 ## Top level
 
