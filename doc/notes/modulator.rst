@@ -15,7 +15,7 @@ The decks of the whole circuit run with KLU, 1 fF from every node to ground (``c
 step of at most 1 ns, at the configuration's reltol 1e-4, and with a charge tolerance (chgtol) of 5e-14
 in the step control, five times ngspice's default; no other deck changes chgtol. A 288-cycle run of
 modulator_dc took 6.1 to 7.4 s a clock cycle in CI before chgtol was raised (clean-clone run of
-2b8a4fd, eight runs side by side).
+2b8a4fd, eight runs side by side) and 4.30 to 4.81 s after it (clean-clone run of 0a3e196).
 
 Speed of the whole-modulator runs
 ---------------------------------
@@ -193,7 +193,7 @@ A change of the step sequence changes the bits of this loop after some cycles, a
 difference does in a loop that keeps its errors; the decoded mean then moves by one step of the
 sinc2 decoder at most. With chgtol 5e-14 only the run at tt and 0.7 V moved (err_pct_fs 0.0097 to
 0.0145), with 1e-13 that run moved by 0.036% FS and the one at ff_cold and 0.05 V by 0.012% FS, against
-the 1% FS of dc_track. Both ff_cold runs with chgtol 1e-13 stopped 10 to 13 ns after a clock edge. A rerun of the
+the 1% FS of dc_track. Both ff_cold runs with chgtol 1e-13 stopped 12 to 13 ns after a rising clock edge. A rerun of the
 0.7 V case that saved clkgen's nodes stopped at the same time (27.945 us): the RC node e2 was ramping
 through 1.86 V (vdd 3.6 V) with its inverter's output f2 at 2.04 V and the NOR output n1 starting to
 rise, and the step had grown to 1.4 ns across that ramp before every retry failed.
