@@ -112,12 +112,51 @@ stay near 100 Ω to keep the DC error under 0.03% FS.
 Timing of bs and clkd
 ---------------------
 
-The comparator decides on the rising edge of clk, while both integrators hold their outputs. bs
-settles within 40 ns of that edge and holds its value for the whole cycle. On the drawn comp and
-outbuf, bs crosses dvdd/2 at most 12.1 ns after the edge (row bs_delay of signoff/comp.toml, worst
-at ss_hot over the four corners with ±5 mV on v2, clean-clone CI run of commit ab59c94). The decimator registers bs
-on the falling edge of clkd, half a cycle after bs changes. While rst_n is low, bs is 0, and it stays
-0 until the first decision after rst_n rises, so the decimator never sees an unknown value.
+The comparator decides in phase 1, while both integrators hold their outputs. clkgen starts phase 1
+(p1) after the rising edge of clk, once phase 2 has ended and the non-overlap delays have passed, and
+buffers clk for outbuf, which drives clkd. bs settles within 40 ns of the rising edge of clk and holds
+its value for the whole cycle. The decimator registers bs on the falling edge of clkd, half a cycle
+after bs changes.
+
+.. list-table:: Delays after clk crosses avdd/2, whole modulator on the extracted leaves
+   :header-rows: 1
+
+   * - corner
+     - p1 rises
+     - clkd rises
+     - bs changes
+     - bs after clkd rises
+   * - tt, 3.3 V, 27 C, dvdd 1.2 V
+     - 18.3 ns
+     - 2.7 ns
+     - 23.7 to 27.1 ns
+     - 21.0 to 24.5 ns
+   * - ss_hot, 3.0 V, 105 C, dvdd 1.08 V
+     - 25.6 ns
+     - 4.1 ns
+     - 33.6 to 38.8 ns
+     - 29.5 to 34.8 ns
+   * - ss_cold, 3.0 V, -40 C, dvdd 1.08 V
+     - 21.5 ns
+     - 3.7 ns
+     - 27.9 to 29.6 ns
+     - 24.3 to 26.0 ns
+   * - ff_cold, 3.6 V, -40 C, dvdd 1.32 V
+     - 13.6 ns
+     - 1.8 ns
+     - 17.4 to 19.3 ns
+     - 15.6 to 17.5 ns
+
+p1 and clkd are timed at avdd/2 and dvdd/2, and bs at dvdd/2. Each corner is one transient of 288
+decisions after reset at one DC input, 0.05 V at tt and ss_hot (218 changes of bs) and -0.9 V at
+ss_cold and ff_cold (29 changes). The runs took the deck of modulator_dc on the extracted leaves of
+commit c6480b0, outside CI, with the pin sources above, dsm2.spice's wire loads and 20 fF on bs and
+on clkd, and saved clk, p1, clkd and bs. The comparator and outbuf alone put bs at most 12.1 ns after
+p1 rises (row bs_delay of signoff/comp.toml, ±5 mV on v2, worst at ss_hot, clean-clone CI run of
+commit ab59c94). In the loop, where v2 is often smaller, they took up to 13.3 ns after p1 (ss_hot).
+
+While rst_n is low, bs is 0, and it stays 0 until the first decision after rst_n rises, so the
+decimator never sees an unknown value.
 
 .. include:: decimator.rst
 

@@ -9,8 +9,9 @@ runs on dvdd from clkd, the copy of the modulator clock that outbuf drives.
 Operation
 ~~~~~~~~~
 
-bs changes about 40 ns after clkd rises and holds for the rest of the cycle, so it is taken on the
-falling edge of clkd into a register of its own. Every other register is clocked on the rising edge.
+bs changes 15.6 to 34.8 ns after clkd rises over the four corners (datasheet, "Timing of bs and
+clkd") and holds for the rest of the cycle, so it is taken on the falling edge of clkd into a
+register of its own. Every other register is clocked on the rising edge.
 bs is taken as 0 and 1, never as ±1, so the word is unsigned and all-ones fits.
 
 The integrators and combs are 22 bits wide and wrap modulo 2^22. The integrators overflow in normal
@@ -76,9 +77,9 @@ Latency
 ~~~~~~~
 
 Cycles are counted in rising edges of clkd, from the edge at which the modulator makes a decision
-(edge 0) or from the release of rst_n (the first edge after it is edge 1). A decision is on bs 40 ns
-after its edge, is taken at the next falling edge, and passes through the three integrator registers
-before the combs see it.
+(edge 0) or from the release of rst_n (the first edge after it is edge 1). A decision is on bs within
+40 ns of its edge, is taken at the next falling edge, and passes through the three integrator
+registers before the combs see it.
 
 .. list-table:: Latency in clkd cycles
    :header-rows: 1
@@ -177,7 +178,7 @@ router's violations and the worst setup and hold slack over both corners.
    * - clkd
      - 488.28125 ns (2.048 MHz), uncertainty 0.5 ns for setup and 0.05 ns for hold
    * - bs
-     - input delay 30 ns (min) to 50 ns (max) after clkd rises
+     - input delay 0 ns (min) to 50 ns (max) after clkd rises
    * - rst_n
      - 20 ns at most to the synchroniser, no hold check
    * - data, valid

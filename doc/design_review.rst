@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, rows W4 and W5 from the review of the plan to draw every block, and rows X1 and X11 from the review of the drawn leaves.
+The plan was reviewed before design work by reading and hand calculation, with short Python models of the loop and of a half-circuit integrator. No circuit was simulated for the review. The table keeps each finding, the change made to the plan and the test or run that now covers it. Rows R1 to R12 come from the first review, rows S1 to S3 from a second one, rows T1 to T6 from the review of the first cut, rows U1 to U7 from the review of the drawn integrator and the model plan, rows V1 to V9 from the review of the finished specification, rows W4 and W5 from the review of the plan to draw every block, rows X1 and X11 from the review of the drawn leaves, and row Z1 from a fault report on the timing of bs.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ The plan was reviewed before design work by reading and hand calculation, with s
      - minor
      - Open in part. The lever idea was tried on a diagnostic copy outside the product: with the Schmitt stage of the clock input at the four taps, the two ff_cold runs that stopped with chgtol 1e-13 finished, with the same bits as the unmodified design at chgtol 5e-14 (doc/notes/modulator.rst, Speed of the whole-modulator runs). The Schmitt stages are not in the product yet, and clkgen_timing's supply current after them is not measured.
      - the diagnostic runs of doc/notes/modulator.rst; clkgen_timing's supply current before (18.6 to 24.3 uA over the corners, working tree of c4d8b19)
+   * - Z1
+     - Row bs_delay counts from p1, not from clk as the datasheet said, and the decimator's constraints took bs at least 30 ns after clkd, where ff_cold gives 15.6 ns.
+     - moderate
+     - Delays from clk measured in the whole modulator, minimum input delay 0 ns.
+     - the datasheet's timing table; decim_flow

@@ -17,7 +17,7 @@ module sinc3_decimator (
 
     assign reset_n = reset_sync[1];
 
-    // bs changes about 40 ns after clkd rises, so it is taken half a cycle later
+    // bs changes early in the cycle, so it is taken on the falling edge
     logic bit_sample;
 
     always_ff @(negedge clkd or negedge reset_n) begin

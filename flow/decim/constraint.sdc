@@ -19,9 +19,10 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# bs changes 30 to 50 ns after clkd rises and is taken on the falling edge
+# bs changes in the first half of the cycle and is taken on the falling edge, so the minimum is
+# 0 ns, which holds at every corner
 set_input_delay -clock clkd -max 50 [get_ports bs]
-set_input_delay -clock clkd -min 30 [get_ports bs]
+set_input_delay -clock clkd -min 0 [get_ports bs]
 
 # rst_n is asynchronous and meets the two-stage synchroniser, so it gets a bound and no hold check
 set_max_delay 20 -from [get_ports rst_n]
