@@ -887,8 +887,8 @@ outbuf from one clock source through 50 ohm each with 2 ns edges, and the inputs
 vcm ± 2.5 mV. After two cycles in reset the input changes sign in every phase 2, so bs rises at the
 decisions of cycles 2 and 4 and falls at those of 3 and 5. The figure is the longest time from p1
 crossing avdd/2 to bs crossing dvdd/2 over those four edges, held to 40 ns. It leaves out clkgen's
-delay from clk to p1, which the datasheet's timing of bs and clkd adds. y carries the input gates of dacsel and 10 fF, bs and clkd 20 fF
-each for the decimator. A decision that goes the wrong way leaves its measure empty, and the run then
+delay from clk to p1, which the datasheet's timing of bs and clkd adds. y carries the input gates of
+dacsel and 10 fF, bs and clkd 20 fF each for the decimator. A decision that goes the wrong way leaves its measure empty, and the run then
 gives no value.
 
 Design failures
