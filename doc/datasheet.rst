@@ -153,7 +153,7 @@ ss_cold and ff_cold (29 changes). The runs took the deck of modulator_dc on the 
 commit c6480b0, outside CI, with the pin sources above, dsm2.spice's wire loads and 20 fF on bs and
 on clkd, and saved clk, p1, clkd and bs. The comparator and outbuf alone put bs at most 12.1 ns after
 p1 rises (row bs_delay of signoff/comp.toml, ±5 mV on v2, worst at ss_hot, clean-clone CI run of
-commit ab59c94). In the loop, where v2 is often smaller, they took up to 13.3 ns after p1 (ss_hot).
+commit ab59c94). In the loop they took up to 13.3 ns after p1 (ss_hot).
 
 While rst_n is low, bs is 0, and it stays 0 until the first decision after rst_n rises, so the
 decimator never sees an unknown value.
