@@ -135,12 +135,13 @@ On a fresh machine each of these commands does all of its own set-up:
 ## CI time
 
 The 288-cycle transients of the whole modulator set the time of CI. The clean-clone `.ci/run` of
-commit f669b28 exited 0 in 72.6 minutes of wall time (4358 s) on 8 cores, with the four
+commit 820cfc6 exited 0 in 88.9 minutes of wall time (5333 s) on 8 cores, with the four
 configurations side by side and every one at SIGNOFF PASS (modulator 65 of 65 rows, 4 of 4 faults
-caught). Its twelve modulator_dc runs took 5.28 to 6.92 s a cycle, eight side by side and then four,
-and the faults took the last 4 minutes. The same circuit and decks ran at 4.30 to 4.81 s a cycle in
-the clean-clone run of commit 0a3e196 (55.2 minutes) on another day, so the wall time moves with the
-machine by about a third. Both are above the 30 minutes that CI aims at and under its 120.
+caught). Its twelve modulator_dc runs took 7.21 to 8.15 s a cycle, eight side by side and then four,
+and the faults took the last 4 minutes. The same circuit and decks ran at 5.28 to 6.92 s a cycle in
+the clean-clone run of commit f669b28 (72.6 minutes) and at 4.30 to 4.81 s in that of commit 0a3e196
+(55.2 minutes), each on another day, so the wall time follows the machine's speed. All three are
+above the 30 minutes that CI aims at and under its 120.
 
 The whole-modulator decks take a charge tolerance of 5e-14 in the simulator's step control (ngspice's
 default is 1e-14), which cuts their Newton iterations by 1.37 to 1.40 times. Against the CI run of
